@@ -1,0 +1,3 @@
+* clqc_cm
+.subckt clqc_cm inp inn d1 d2 s
+.ends

@@ -1,0 +1,6 @@
+from . import cm, pair
+
+GENERATORS = {
+    pair.NAME: pair,
+    cm.NAME: cm,
+}

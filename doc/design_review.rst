@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan of the CLQC amplifier and its bias generator was reviewed before any design work, and a
+second set of cases was raised against the plan and the specification later. The findings and
+their fixes are described in "Design review of the architecture" and in "HULQ architecture". This
+table keeps each finding with the case that fails, the fix taken and what covers it. Where the
+covering test belongs to a later step, the row names the pending row that stands for it until
+then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - Slew bench, 1 nF, falling edge, any corner. An inverting second stage turned both output
+       devices off on a falling output, so the sink current stayed at the NMOS quiescent current
+       (about 0.01 V/us), and the Cm2 loop was positive feedback.
+     - high
+     - The second stage is non-inverting (NMOS common source into a PMOS mirror, v3 loaded by a
+       sink), and the NMOS output device shares its gate with the second-stage NMOS.
+     - A DC sign test of each stage against ngspice and the slew bench with rise and fall apart
+       (step 2). Pending: clqc:spec:slew_1n.
+   * - R2
+     - Loop bench, 1 nF, ss, 125 C, 3.0 V, bias 15 % low. With Cm2 = 2 pF and 10 uA in the
+       output stage the crossing was 0.15 to 0.35 MHz, since at 1 nF it follows
+       sqrt(gm1 GmL / (Cm2 CL)) rather than gm1/Cm1.
+     - high
+     - Cm2 near 0.5 pF, about 15 uA in the output stage, 30 uA nominal in all. The sizing model
+       carries the full loop gain.
+     - The model's GBW at 1 nF against ngspice (step 3) and the gbw_1n row. Pending:
+       hulq:sizing:agreement, clqc:spec:gbw_1n.
+   * - R3
+     - 10 pF, gm1 = 24 uS, Gma2 = 15 uS. The first crossing showed 135 degrees while the loop
+       gain rose to +14.7 dB near 10 MHz and crossed again, and the closed loop was unstable.
+     - high
+     - pm_deg is the worst margin over every crossing, the loop bench also prints the gain margin
+       and the peak above the first crossing, and a 10 pF closed-loop step must settle.
+     - A planted two-crossing loop in both orders (step 2), the 10 pF transient (step 5) and the
+       gma2_damping fault (step 7). Pending: clqc:spec:pm_10p, hulq:fault:gma2_damping.
+   * - R4
+     - DC bench, tt, 27 C. The 1 uA damping current landed on v2 with no return and offset the
+       pair by Idamp/gm1, 21 to 37 mV.
+     - high
+     - The damping branch has a matched DC return. The nominal systematic offset must stay under
+       1 mV.
+     - A test of the nominal offset at tt, 27 C, 3.3 V (step 2) and the offset row. Pending:
+       clqc:spec:offset.
+   * - R5
+     - Agreement test at ss and ff. The input device's gate-source voltage moves from 0.68 V to
+       0.94 V across corners, so a lookup at the typical voltage missed the current by 3x or more.
+     - medium
+     - The tool solves the bias at each corner by inverting that corner's table, then reads the
+       small-signal values.
+     - Three devices' solved gate-source voltages within 10 mV of ngspice at tt, ss and ff
+       (step 3). Pending: hulq:sizing:symbolic_model, hulq:sizing:agreement.
+   * - R6
+     - Loop bench, 10 pF, ff, -40 C, 3.6 V, bias 15 % high. With Gma1 = gm1 the zero sat at the
+       crossing, the gain flattened near 0.6 and crossed again at 36 MHz with -67 degrees.
+     - medium
+     - Gma1 is held near three times gm1, and the current-buffer node capacitances are in the
+       model.
+     - pm_10p at ff, cold, bias high in the sizing loop (step 4) and the agreement test at 10 pF
+       (step 3). Pending: hulq:sizing:optuna, hulq:sizing:agreement, clqc:spec:pm_10p.
+   * - R7
+     - iref_spread at -40 C with wcs rppd and at 125 C with bcs rppd. A plain constant-gm core
+       moves by -29 % and +44 %.
+     - medium
+     - A temperature-compensating branch, the analytic spread reported by the tool, and the
+       amplifier's Iq, GBW and slew rows run at the generator's computed extremes outside CI.
+     - A test of the analytic spread against simulation (step 9) and the crossings run
+       (step 11). Pending: hulq:bias:cgm_bias, hulq:bias:stretch_rows, hulq:study:crossings.
+   * - R8
+     - The gma2_damping fault built with the main make, which re-sizes the patched design and
+       picks a trial that survives without damping.
+     - medium
+     - The fault's build regenerates only the netlist and layout from the committed
+       designs/clqc.json.
+     - The fault entry's build command and a test that it does not call the sizer (step 7).
+       Pending: hulq:fault:gma2_damping.
+   * - R9
+     - Startup bench with 1 ms and 10 ms ramps. The core settles before VDD reaches 90 %, and a
+       trigger-to-target measure printed about -2000 us.
+     - medium
+     - Measure to the last exit from the 5 % band after the 90 % point, and print 0 when already
+       settled.
+     - A planted core that never starts and must give a failing figure (step 9). Pending:
+       hulq:bias:stretch_rows.
+   * - R10
+     - The first order of work put a hand-sized amplifier, an input-stage layout and CI into
+       one step, and one step needed a bench built in the next.
+     - medium
+     - Eleven steps of about three hours each.
+     - The project's issues, one step each. No test applies.
+   * - not taken
+     - The locked pending list was thought unable to carry the item ROW/schematic before a
+       layout exists.
+     - none
+     - No change. The lock check accepts NAME:spec:ROW/schematic under a locked NAME:spec:ROW.
+     - ``signoff lock`` in every sign-off run, once the schematic rows exist (step 2).
+   * - S1
+     - No damping current at 10 pF (Gma2 = 0), Cm1 = 10 pF, gm1 = 45 uS, Gma1 = 135 uS,
+       Gm2 = 33 uS, GmL = Gmf = 290 uS, 0.15 pF at v2 and v3. The loop gain crosses once near
+       760 kHz with 109 degrees, yet the buffer diverges, because the inner Cm1 loop has a
+       right-half-plane pole pair. It holds in a nodal model of the plan (report "Second review, case
+       1: a single crossing with an unstable closed loop").
+       The same model needs Gma2 of about 24 uS or more to settle.
+     - high
+     - Not built yet. The loop bench must also run the closed-loop small step at the same load,
+       corner and bias, and print failing pm_deg and gain_margin_db unless it settles.
+     - The loop bench (step 2) and the gma2_damping fault (step 7). Pending: clqc:spec:pm_10p,
+       whose reason carries the rule, and hulq:fault:gma2_damping.

@@ -1,0 +1,61 @@
+# HULQ
+
+HULQ sizes, lays out and signs off multistage CMOS buffers for capacitive loads on the open IHP
+SG13G2 process kit. Its first block is CLQC, a three-stage amplifier with cascode Miller
+compensation and local Q-factor control on the thick-oxide devices sg13_hv_nmos and
+sg13_hv_pmos, for supplies of 3.0 to 3.6 V, -40 to 125 C and loads of 10 pF to 1 nF. A
+constant-gm bias generator with start-up follows it.
+
+The specification is the locked limits file signoff/clqc.limits.toml. The open items of the
+specification are listed in signoff/pending, and CI prints that list at the end of every run.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine, from the root of a clone:
+
+| command | what it does |
+|---|---|
+| `make` | the main job: makes the Python environment in .venv and builds the layouts (build/gds/) and schematics (cells/) of the central cells |
+| `make test` | the same build, then the tests (pytest) and the sign-off run, and last the pending list |
+
+Both need `PDK_ROOT` to point at the folder that holds ihp-sg13g2. The Makefile sets
+`PDK=ihp-sg13g2` itself.
+
+## Tools
+
+The project needs these tools on PATH, as the machine provides them: Magic 8.3, ngspice 45,
+KLayout with the kit's DRC and LVS decks, and `signoff`, the sign-off command of this machine.
+`signoff run signoff/clqc.toml` judges what the build has made. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+
+The Python packages are numpy, scipy, sympy, optuna, jinja2 and pytest, all installed from PyPI
+into .venv. Every one of them is served, so none has a stand-in.
+
+## Central cells
+
+| cell | contents | ports |
+|---|---|---|
+| clqc_pair | the PMOS input pair (sg13_hv_pmos), common-centroid ABBA with one dummy at each end, inside a closed n-tap ring tied to the common source | inp, inn, d1, d2, s |
+| clqc_cm | the Cm1 array of cap_cmim units, about 10 pF | top, bot |
+
+`python -m hulq cells` reads specs/cells.toml, checks every value before it writes anything,
+writes a Magic script for each cell under build/layout/, runs Magic in batch to make
+build/gds/CELL.gds, and writes the schematic cells/CELL.spice from the same values. The
+schematics are generated files and are committed.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| hulq/ | the Python package |
+| specs/ | design specification files |
+| designs/ | sized designs written by the tool |
+| cells/ | generated netlists |
+| benches/ | ngspice decks |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| views/ | symbol, LEF and Verilog-A |
+| doc/ | datasheet, design review and design notes |
+| runs/ | short reports of characterisation runs and studies |
+| tests/ | pytest cases, with tests/cases/, tests/fixtures/ and tests/faults/ |
+
+Build output goes to build/, which is never committed.

@@ -1,0 +1,8 @@
+# test case: the pair is good and the array has no table
+kit = "ihp-sg13g2"
+
+[clqc_pair]
+w = 60.0
+l = 1.0
+nf = 6
+guard = 1

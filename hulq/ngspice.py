@@ -1,0 +1,89 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.()\[\]#@:]*)\s*=\s*(\S+)")
+FAULT = re.compile(r"^\s*(error|fatal)\b|\bfailed\b|\baborted\b|timestep too small|could not find"
+                   r"|no simulations run|simulation interrupted|is not a valid", re.IGNORECASE)
+
+
+def prepare(folder):
+    """make a run folder with the kit's .spiceinit, held to one thread"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = kit.spiceinit().read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
+    return folder
+
+
+def parse(text):
+    """figures printed as 'name = number'; anything that looks like a fault raises"""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE.match(line)
+        if not match:
+            if FAULT.search(line):
+                raise SimulationError(f"ngspice reported, line {number}: {line.strip()}")
+            continue
+        name, value = match.group(1).lower(), match.group(2)
+        try:
+            figure = float(value)
+        except ValueError:
+            raise SimulationError(f"{name}: {value!r} is not a number (line {number})") from None
+        if not math.isfinite(figure):
+            raise SimulationError(f"{name}: {value} is not finite (line {number})")
+        if name in figures:
+            raise SimulationError(f"{name} is printed twice (line {number})")
+        figures[name] = figure
+    return figures
+
+
+def run(deck, folder, figures):
+    """run one deck in batch mode in its own folder; every name in figures must be printed"""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise SimulationError(f"{deck}: no such deck")
+    folder = prepare(folder)
+    local = folder / deck.name
+    if local.resolve() != deck.resolve():
+        shutil.copyfile(deck, local)
+
+    env = kit.environment()
+    env["OMP_NUM_THREADS"] = "1"
+    log = folder / f"{local.stem}.log"
+    log.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", local.name], cwd=folder, env=env,
+                                capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    log.write_text(result.stdout + result.stderr)
+
+    # ngspice exits 0 after most errors, so the log decides as much as the exit code
+    try:
+        printed = parse(result.stdout + "\n" + result.stderr)
+    except SimulationError as error:
+        raise SimulationError(f"{deck.name}: {error}, see {log}") from None
+    if result.returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
+    missing = [name for name in figures if name.lower() not in printed]
+    if missing:
+        raise SimulationError(f"{deck.name}: no figure {', '.join(missing)}, see {log}")
+    return printed
+
+
+def simulate(text, folder, figures, name="bench.sp"):
+    """write a generated deck into the run folder and run it"""
+    folder = prepare(folder)
+    deck = folder / name
+    deck.write_text(text)
+    return run(deck, folder, figures)

@@ -18,6 +18,7 @@ $(VENV)/done: pyproject.toml
 
 cells: $(VENV)/done
 	$(PYTHON) -m hulq cells --spec specs/cells.toml $(CELLS)
+	$(PYTHON) -m hulq.checks.centroid build/layout/clqc_pair/clqc_pair.tcl
 
 # every stage runs, and the target fails afterwards if any of them failed
 test: cells

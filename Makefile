@@ -35,7 +35,7 @@ signoff:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build
 	signoff run signoff/clqc.toml 2>&1 | tee build/signoff.out
-	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@$(PYTHON) -m hulq.verdict build/signoff.out
 
 pending:
 	@echo "open items (signoff/pending):"

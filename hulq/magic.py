@@ -8,6 +8,21 @@ class MagicError(RuntimeError):
     pass
 
 
+def number(value):
+    """a length in um as Magic is given it, to 0.1 nm"""
+    return f"{round(value, 4):g}"
+
+
+def box(x1, y1, x2, y2):
+    return f"box values {number(x1)}um {number(y1)}um {number(x2)}um {number(y2)}um"
+
+
+def port(name, layer, corners, index):
+    """a label on metal made the cell's port number index"""
+    return [box(*corners), f"label {name} c {layer}", "select area label", f"port make {index}",
+            "select clear"]
+
+
 def script(cell, body):
     """wrap a drawing body so that any Tcl error ends the run with a marker"""
     return f"""\

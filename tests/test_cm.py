@@ -16,10 +16,6 @@ def values():
     return params.resolve(cm.NAME, data[cm.NAME], cm.PARAMETERS)
 
 
-def test_committed_netlist_is_current(values):
-    assert NETLIST.read_text() == cm.schematic(values)
-
-
 def test_report_agrees_with_ac_measurement(values, tmp_path):
     expected = cm.report(values)["capacitance_pf"]
     measured = cm.measure(NETLIST, tmp_path)

@@ -1,6 +1,7 @@
 import math
 
-from .. import kit, ngspice
+from .. import kit, magic, ngspice
+from ..magic import number
 from ..params import Number, ParameterError
 
 NAME = "clqc_cm"
@@ -93,14 +94,6 @@ def geometry(values):
             "rows": rows, "columns": columns, "size": (sheet[2], top_bus[3])}
 
 
-def number(value):
-    return f"{round(value, 4):g}"
-
-
-def box(corners):
-    return "box values " + " ".join(f"{number(value)}um" for value in corners)
-
-
 def draw(values):
     shapes = geometry(values)
     lines = []
@@ -112,22 +105,18 @@ def draw(values):
                      f"w {number(values['width'])} l {number(values['length'])} doports 0")
 
     # bottom plates: one Metal5 sheet with a bus along the south edge
-    lines.append(box(shapes["sheet"]))
+    lines.append(magic.box(*shapes["sheet"]))
     lines.append("paint m5")
 
     # top plates: TopMetal1 straps along every row and column, into a bus along the north edge
     for strap in shapes["rows"] + shapes["columns"] + [shapes["top_bus"]]:
-        lines.append(box(strap))
+        lines.append(magic.box(*strap))
         lines.append("paint m6")
 
     # ports, top plate first
     for index, (name, layer, corners) in enumerate(
             [("top", "m6", shapes["top_bus"]), ("bot", "m5", shapes["bottom_bus"])], 1):
-        lines.append(box(corners))
-        lines.append(f"label {name} c {layer}")
-        lines.append("select area label")
-        lines.append(f"port make {index}")
-        lines.append("select clear")
+        lines += magic.port(name, layer, corners, index)
 
     return "\n".join(lines) + "\n"
 

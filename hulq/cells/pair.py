@@ -1,3 +1,4 @@
+from .. import magic
 from ..params import Number, ParameterError
 
 NAME = "clqc_pair"
@@ -53,11 +54,7 @@ def _nm(value):
 
 
 def _um(nm):
-    return f"{nm / 1000:.3f}um"
-
-
-def _number(nm):
-    return f"{nm / 1000:g}"
+    return nm / 1000
 
 
 class Plan:
@@ -159,14 +156,13 @@ class _Tcl:
         self.lines += ["", f"# {text}"]
 
     def paint(self, layer, x1, y1, x2, y2):
-        self.lines += [f"box values {_um(x1)} {_um(y1)} {_um(x2)} {_um(y2)}", f"paint {layer}"]
+        self.lines += [magic.box(_um(x1), _um(y1), _um(x2), _um(y2)), f"paint {layer}"]
 
     def via(self, layer, x, y1, y2):
         self.paint(layer, x - VIA, y1, x + VIA, y2)
 
-    def label(self, text, x1, y1, x2, y2):
-        self.lines += [f"box values {_um(x1)} {_um(y1)} {_um(x2)} {_um(y2)}",
-                       f"label {text} c m3", "select area label", "port make"]
+    def port(self, text, index, x1, y1, x2, y2):
+        self.lines += magic.port(text, "m3", (_um(x1), _um(y1), _um(x2), _um(y2)), index)
 
 
 def draw(values):
@@ -177,8 +173,9 @@ def draw(values):
     # the row block is read back by hulq.checks.centroid: a placement point, then its unit
     tcl.lines.append("# row")
     for name, _, x, y in plan.units:
-        tcl.lines += [f"box values {_um(x)} {_um(y)} {_um(x)} {_um(y)}",
-                      f"magic::gencell sg13g2::{DEVICE} {name} w {_number(finger)} l {_number(length)} "
+        tcl.lines += [magic.box(_um(x), _um(y), _um(x), _um(y)),
+                      f"magic::gencell sg13g2::{DEVICE} {name} w {magic.number(_um(finger))} "
+                      f"l {magic.number(_um(length))} "
                       f"nf {nf} {UNIT_OPTIONS}"]
     tcl.lines.append("# end of row")
 
@@ -230,8 +227,8 @@ def draw(values):
         left, bottom, right, top = plan.ring
         tcl.comment("guard ring, tied to s")
         cx, cy = (left + right) // 2, (bottom + top) // 2
-        tcl.lines += [f"box values {_um(cx)} {_um(cy)} {_um(cx)} {_um(cy)}",
-                      f"sg13g2::guard_ring {_number(right - left)} {_number(top - bottom)} "
+        tcl.lines += [magic.box(_um(cx), _um(cy), _um(cx), _um(cy)),
+                      f"sg13g2::guard_ring {magic.number(_um(right - left))} {magic.number(_um(top - bottom))} "
                       f"[dict merge $sg13g2::ruleset {{{RING_OPTIONS}}}]"]
         bus = plan.buses["s"]
         for side in (left, right):
@@ -241,10 +238,10 @@ def draw(values):
             tcl.via("via2", side, bus[1] + VIA, bus[3] - VIA)
 
     tcl.comment("ports")
-    for name in PORTS:
+    for index, name in enumerate(PORTS, 1):
         x1, y1, x2, y2 = plan.buses[name]
         cx, cy = (x1 + x2) // 2, (y1 + y2) // 2
-        tcl.label(name, cx - VIA, cy - VIA, cx + VIA, cy + VIA)
+        tcl.port(name, index, cx - VIA, cy - VIA, cx + VIA, cy + VIA)
     return "\n".join(tcl.lines) + "\n"
 
 

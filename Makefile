@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+
 PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -34,8 +36,7 @@ pytest: $(VENV)/done
 signoff:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build
-	signoff run signoff/clqc.toml 2>&1 | tee build/signoff.out
-	@$(PYTHON) -m hulq.verdict build/signoff.out
+	set -o pipefail; signoff run signoff/clqc.toml 2>&1 | tee build/signoff.out
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -24,8 +24,11 @@ then.
      - high
      - The second stage is non-inverting (NMOS common source into a PMOS mirror, v3 loaded by a
        sink), and the NMOS output device shares its gate with the second-stage NMOS.
-     - A DC sign test of each stage against ngspice and the slew bench with rise and fall apart
-       (step 2). Pending: clqc:spec:slew_1n.
+     - The low-frequency sign of each stage in ngspice (test_stage_signs in tests/test_clqc.py),
+       the slew bench, which prints rise and fall apart, with a falling edge at 1 nF that must
+       be more than five times faster than the whole quiescent current allows
+       (test_falling_slew_is_not_quiescent_limited), and the slew_1n row on the schematic
+       (step 2). Pending: clqc:spec:slew_1n until it is met after extraction.
    * - R2
      - Loop bench, 1 nF, ss, 125 C, 3.0 V, bias 15 % low. With Cm2 = 2 pF and 10 uA in the
        output stage the crossing was 0.15 to 0.35 MHz, since at 1 nF it follows
@@ -33,7 +36,7 @@ then.
      - high
      - Cm2 near 0.5 pF, about 15 uA in the output stage, 30 uA nominal in all. The sizing model
        carries the full loop gain.
-     - The model's GBW at 1 nF against ngspice (step 3) and the gbw_1n row. Pending:
+     - The model's GBW at 1 nF against ngspice (step 4) and the gbw_1n row. Pending:
        hulq:sizing:agreement, clqc:spec:gbw_1n.
    * - R3
      - 10 pF, gm1 = 24 uS, Gma2 = 15 uS. The first crossing showed 135 degrees while the loop
@@ -41,16 +44,18 @@ then.
      - high
      - pm_deg is the worst margin over every crossing, the loop bench also prints the gain margin
        and the peak above the first crossing, and a 10 pF closed-loop step must settle.
-     - A planted two-crossing loop in both orders (step 2), the 10 pF transient (step 5) and the
-       gma2_damping fault (step 7). Pending: clqc:spec:pm_10p, hulq:fault:gma2_damping.
+     - A planted two-crossing loop in both orders and the loop bench's closed-loop 10 mV step
+       at 10 pF (step 2), and the gma2_damping fault (step 8). Pending: clqc:spec:pm_10p,
+       hulq:fault:gma2_damping.
    * - R4
      - DC bench, tt, 27 C. The 1 uA damping current landed on v2 with no return and offset the
        pair by Idamp/gm1, 21 to 37 mV.
      - high
      - The damping branch has a matched DC return. The nominal systematic offset must stay under
        1 mV.
-     - A test of the nominal offset at tt, 27 C, 3.3 V (step 2) and the offset row. Pending:
-       clqc:spec:offset.
+     - The nominal offset at tt, 27 C, 3.3 V under 1 mV (test_nominal_offset in
+       tests/test_clqc.py) and the offset row on the schematic (step 2). Pending:
+       clqc:spec:offset until it is met after extraction.
    * - R5
      - Agreement test at ss and ff. The input device's gate-source voltage moves from 0.68 V to
        0.94 V across corners, so a lookup at the typical voltage missed the current by 3x or more.
@@ -65,23 +70,23 @@ then.
      - medium
      - Gma1 is held near three times gm1, and the current-buffer node capacitances are in the
        model.
-     - pm_10p at ff, cold, bias high in the sizing loop (step 4) and the agreement test at 10 pF
-       (step 3). Pending: hulq:sizing:optuna, hulq:sizing:agreement, clqc:spec:pm_10p.
+     - pm_10p at ff, cold, bias high in the sizing loop (step 5) and the agreement test at 10 pF
+       (step 4). Pending: hulq:sizing:optuna, hulq:sizing:agreement, clqc:spec:pm_10p.
    * - R7
      - iref_spread at -40 C with wcs rppd and at 125 C with bcs rppd. A plain constant-gm core
        moves by -29 % and +44 %.
      - medium
      - A temperature-compensating branch, the analytic spread reported by the tool, and the
        amplifier's Iq, GBW and slew rows run at the generator's computed extremes outside CI.
-     - A test of the analytic spread against simulation (step 9) and the crossings run
-       (step 11). Pending: hulq:bias:cgm_bias, hulq:bias:stretch_rows, hulq:study:crossings.
+     - A test of the analytic spread against simulation (step 10) and the crossings run
+       (step 12). Pending: hulq:bias:cgm_bias, hulq:bias:stretch_rows, hulq:study:crossings.
    * - R8
      - The gma2_damping fault built with the main make, which re-sizes the patched design and
        picks a trial that survives without damping.
      - medium
      - The fault's build regenerates only the netlist and layout from the committed
        designs/clqc.json.
-     - The fault entry's build command and a test that it does not call the sizer (step 7).
+     - The fault entry's build command and a test that it does not call the sizer (step 8).
        Pending: hulq:fault:gma2_damping.
    * - R9
      - Startup bench with 1 ms and 10 ms ramps. The core settles before VDD reaches 90 %, and a
@@ -89,13 +94,14 @@ then.
      - medium
      - Measure to the last exit from the 5 % band after the 90 % point, and print 0 when already
        settled.
-     - A planted core that never starts and must give a failing figure (step 9). Pending:
+     - A planted core that never starts and must give a failing figure (step 10). Pending:
        hulq:bias:stretch_rows.
    * - R10
      - The first order of work put a hand-sized amplifier, an input-stage layout and CI into
        one step, and one step needed a bench built in the next.
      - medium
-     - Eleven steps of about three hours each.
+     - The order of work has twelve steps of about three hours each. The original step 3 was
+       later split in two.
      - The project's issues, one step each. No test applies.
    * - not taken
      - The locked pending list was thought unable to carry the item ROW/schematic before a
@@ -113,5 +119,5 @@ then.
      - high
      - Not built yet. The loop bench must also run the closed-loop small step at the same load,
        corner and bias, and print failing pm_deg and gain_margin_db unless it settles.
-     - The loop bench (step 2) and the gma2_damping fault (step 7). Pending: clqc:spec:pm_10p,
+     - The loop bench (step 2) and the gma2_damping fault (step 8). Pending: clqc:spec:pm_10p,
        whose reason carries the rule, and hulq:fault:gma2_damping.

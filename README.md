@@ -43,6 +43,21 @@ writes a Magic script for each cell under build/layout/, runs Magic in batch to 
 build/gds/CELL.gds, and writes the schematic cells/CELL.spice from the same values. The
 schematics are generated files and are committed.
 
+## The amplifier
+
+cells/clqc.spice is the amplifier's schematic, written by hand, and instantiates clqc_pair and
+clqc_cm. It has no layout yet, so signoff measures its rows on the schematic. Its page is
+doc/clqc.rst.
+
+| bench | deck | figures |
+|---|---|---|
+| dc | benches/dc.sp | iq_ua, vos_mv |
+| slew | benches/slew.sp | rise_v_per_us, fall_v_per_us, avg_v_per_us |
+
+The decks include the cells and the kit's typical sections, so each one also runs by hand from
+benches/ with the kit's .spiceinit beside it. The tests run them through hulq.bench, which sets
+the corner, temperature and parameters and can put a test cell in place of the amplifier.
+
 ## Repository
 
 | folder | contents |

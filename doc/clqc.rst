@@ -337,6 +337,12 @@ The slew deck prints no figure when the output moved less than half the step.
 Open items
 ----------
 
+The quiescent current has no mismatch in the iq row, yet it spreads with the mismatch of mn2
+and mnl. In the offset row's samples of the same run (runs/clqc_first_cut, iq_mismatch.txt)
+sigma reaches 1.8 uA at tt, -40 C and nominal bias. Scaled by the 15 % bias step, three sigma
+above the worst corner would pass 40 uA, so the sizing step must weigh the area of mn2 and
+mnl against the capacitance at v2.
+
 The loop rows (dc_gain, gbw_1n, pm_10p and pm_1n) have no bench yet. The closed-loop step used
 during hand sizing, which is not kept as a bench, rang longest at 1 nF, ff, 125 C with the bias
 high, so the 1 nF phase margin at the fast, hot corner is the first thing the loop bench must

@@ -4,9 +4,9 @@ First cut of clqc on its schematic
 This run measures the hand-sized cells/clqc.spice on its schematic against the rows that the dc
 and slew benches feed: iq, offset and slew_1n, at every corner and condition of the locked
 specification. It was made by run.sh in this folder, which writes devices.txt (the operating
-point of every device at tt, 27 C, 3.3 V, from devices.sp) and runs
-``signoff run signoff/clqc.toml --only spec``. table.md is signoff's table of that run, copied
-by run.sh.
+point of every device at tt, 27 C, 3.3 V, from devices.sp), runs
+``signoff run signoff/clqc.toml --only spec`` and writes iq_mismatch.txt from that run's logs.
+table.md is signoff's table of that run, copied by run.sh.
 
 The run holds 450 dc runs (90 at the corners and 360 mismatch samples at tt) and 90 slew runs,
 and took about 40 s on eight cores.
@@ -59,6 +59,11 @@ Offset by condition, from the mean and 3 sigma of the 40 samples (mV):
      - -1.26 +- 5.07
      - -1.46 +- 5.07
      - -1.76 +- 5.06
+
+The iq row draws no mismatch, but the dc bench prints iq_ua in every sample of the offset row,
+and run.sh collects them in iq_mismatch.txt. At tt and nominal bias the mean is 31.6 to
+32.2 uA and sigma 1.2 to 1.8 uA, largest at -40 C, with the highest sample at 36.15 uA
+(-40 C, 3.0 V). The spread comes mostly from mn2 and mnl, whose ratio sets the output current.
 
 Every row is met on the schematic, and signoff reports each as met on the schematic and open
 after extraction, since the amplifier has no layout.

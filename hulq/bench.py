@@ -3,7 +3,7 @@ from pathlib import Path
 
 from . import ngspice
 
-# sections of the kit's corner libraries, as signoff pairs them
+# sections of the kit's corner libraries, paired as the specification's corners pair them
 CORNERS = {
     "tt": ("mos_tt", "cap_typ"),
     "ss": ("mos_ss", "cap_wcs"),
@@ -22,8 +22,9 @@ class BenchError(ngspice.SimulationError):
 
 
 def render(deck, corner="tt", temperature=27, parameters=None, cells=None):
-    """a bench deck as signoff would run it by hand: kit sections for the corner, cell files
-    swapped where asked, and the conditions appended after the deck so that they win"""
+    """a bench deck ready for one run: the kit's sections for the corner, cell files swapped
+    where asked, and the conditions appended after the deck so that they win, as signoff
+    appends its own"""
     deck = Path(deck)
     if not deck.is_file():
         raise BenchError(f"{deck}: no such deck")

@@ -5,13 +5,17 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 export PDK=ihp-sg13g2
 
-work=$(mktemp -d)
-cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$work/"
-echo "set num_threads=1" >> "$work/.spiceinit"
-sed "s|\.\./\.\./cells|$root/cells|" "$here/devices.sp" > "$work/devices.sp"
-(cd "$work" && ngspice -b devices.sp) | grep -E '^[@a-z(].* = ' > "$here/devices.txt"
-
+# hulq.bench gives the deck its run folder and fails on any ngspice error
 cd "$root"
+.venv/bin/python - "$here" <<'PY'
+import sys, tempfile
+from pathlib import Path
+from hulq import bench
+here = Path(sys.argv[1])
+figures = bench.run(here / "devices.sp", tempfile.mkdtemp(), ["gm1", "gma1", "gma2", "ratio"])
+(here / "devices.txt").write_text("".join(f"{name} = {value:.6e}\n" for name, value in figures.items()))
+PY
+
 signoff run signoff/clqc.toml --only spec
 { echo "<!-- copied by run.sh from the table that signoff run --only spec writes -->"; cat build/signoff/clqc/spec/table.md; } > "$here/table.md"
 

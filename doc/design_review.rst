@@ -44,9 +44,14 @@ then.
      - high
      - pm_deg is the worst margin over every crossing, the loop bench also prints the gain margin
        and the peak above the first crossing, and a 10 pF closed-loop step must settle.
-     - A planted two-crossing loop in both orders and the loop bench's closed-loop 10 mV step
-       at 10 pF (step 2), and the gma2_damping fault (step 8). Pending: clqc:spec:pm_10p,
-       hulq:fault:gma2_damping.
+     - The loop bench's margin measure on planted loops that cross 0 dB three times, with the
+       worst margin at the last crossing and at the first
+       (test_worst_phase_margin_over_crossings in tests/test_loop.py), on a loop whose phase has
+       turned a whole turn at a later crossing (test_margin_after_a_whole_turn), and its gain
+       margin and peak over several crossings in both orders
+       (test_worst_gain_margin_over_axis_crossings, test_peak_is_the_highest_maximum). The
+       closed-loop 10 mV step at 10 pF (step 2, third part) and the gma2_damping fault
+       (step 8) are not built. Pending: clqc:spec:pm_10p, hulq:fault:gma2_damping.
    * - R4
      - DC bench, tt, 27 C. The 1 uA damping current landed on v2 with no return and offset the
        pair by Idamp/gm1, 21 to 37 mV.

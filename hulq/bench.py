@@ -5,15 +5,15 @@ from . import ngspice
 
 # sections of the kit's corner libraries, paired as the specification's corners pair them
 CORNERS = {
-    "tt": ("mos_tt", "cap_typ"),
-    "ss": ("mos_ss", "cap_wcs"),
-    "ff": ("mos_ff", "cap_bcs"),
-    "sf": ("mos_sf", "cap_typ"),
-    "fs": ("mos_fs", "cap_typ"),
+    "tt": {"MOShv": "mos_tt", "CAP": "cap_typ", "RES": "res_typ"},
+    "ss": {"MOShv": "mos_ss", "CAP": "cap_wcs", "RES": "res_wcs"},
+    "ff": {"MOShv": "mos_ff", "CAP": "cap_bcs", "RES": "res_bcs"},
+    "sf": {"MOShv": "mos_sf", "CAP": "cap_typ", "RES": "res_typ"},
+    "fs": {"MOShv": "mos_fs", "CAP": "cap_typ", "RES": "res_typ"},
 }
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-LIBRARY = re.compile(r"^\.lib\s+(corner(?:MOShv|CAP)\.lib)\s+(\S+)\s*$", re.MULTILINE)
+LIBRARY = re.compile(r"^\.lib\s+corner(MOShv|CAP|RES)\.lib\s+(\S+)\s*$", re.MULTILINE)
 END = re.compile(r"^\.end\s*$", re.MULTILINE)
 
 
@@ -34,8 +34,7 @@ def render(deck, corner="tt", temperature=27, parameters=None, cells=None):
     cells = {name: Path(path) for name, path in (cells or {}).items()}
 
     def library(match):
-        section = CORNERS[corner][0 if "MOS" in match.group(1) else 1]
-        return f".lib {match.group(1)} {section}"
+        return f".lib corner{match.group(1)}.lib {CORNERS[corner][match.group(1)]}"
 
     def include(match):
         path = Path(match.group(1))

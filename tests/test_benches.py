@@ -84,3 +84,19 @@ def test_garbled_cell_fails(tmp_path, deck, figure, cell):
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="no corner 'xx'"):
         run("dc.sp", "bench_supply.spice", tmp_path, ["iq_ua"], corner="xx")
+
+
+# corner sections
+
+@pytest.mark.parametrize("corner, sections", [
+    ("ss", ("mos_ss", "cap_wcs", "res_wcs")),
+    ("ff", ("mos_ff", "cap_bcs", "res_bcs")),
+    ("fs", ("mos_fs", "cap_typ", "res_typ")),
+])
+def test_render_sets_every_library(corner, sections):
+    text = bench.render(BENCHES / "loop.sp", corner=corner)
+    mos, cap, res = sections
+    assert f".lib cornerMOShv.lib {mos}\n" in text
+    assert f".lib cornerCAP.lib {cap}\n" in text
+    assert f".lib cornerRES.lib {res}\n" in text
+    assert "mos_tt" not in text

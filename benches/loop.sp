@@ -1,0 +1,136 @@
+* clqc loop gain, unity-gain buffer with a double-injection probe in the feedback path
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../cells/clqc_pair.spice
+.include ../cells/clqc_cm.spice
+.include ../cells/clqc.spice
+
+* a shunt of 1 Tohm on every node lets newton find the operating point of the high-gain
+* loop at -40 C, where it otherwise falls back to an unsettled transient op
+.option rshunt=1e12
+
+.param vdd=3.3 ibias_tol=0 cload=10p
+.param ibias_nominal=1u
+
+vdd vdd 0 {vdd}
+ifeed vdd ibias {ibias_nominal*(1+ibias_tol)}
+
+vin inp 0 {vdd/2}
+xdut vdd 0 inp fb out ibias clqc
+cload out 0 {cload}
+
+* probe between the output (driving side) and the inverting input (returning side). the
+* first run injects a voltage, the second a current into the output node, and the two are
+* combined into the loop gain that a single injection would only approximate.
+vprobe fb out dc 0 ac 1
+iprobe 0 out dc 0 ac 0
+
+.control
+* the dominant pole lies near 0.01 hz, so the sweep starts far below it, and the density
+* resolves the inner pairs near 20 mhz
+ac dec 100 10u 1g
+let va = v(out)
+let vb = v(fb)
+
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 100 10u 1g
+let ib = -i(vprobe)
+let ia = ib - 1
+let va = ac1.va
+let vb = ac1.vb
+
+* t = (tv ti - 1) / (tv + ti + 2) with tv = -va/vb and ti = -ia/ib, cleared of both
+* denominators so that an input that draws no current (ib = 0) leaves t = tv
+let loop = (va * ia - vb * ib) / ((2 * vb - va) * ib - vb * ia)
+let loop_db = db(loop)
+let loop_deg = cph(loop) * 180 / pi
+let f = real(frequency)
+let points = length(f)
+
+let gain_db = loop_db[0]
+print gain_db
+
+* every 0 db crossing, interpolated in log frequency. the margin at each is 180 deg plus the
+* phase, taken into -180 to 180 deg, and the worst is kept. a crossing whose phase has turned
+* past 0 deg (right-half-plane poles of the loop gain) so reads as a negative margin.
+let crossings = 0
+let gbw_mhz = 0
+let first = points
+let pm_deg = 1e6
+let k = 1
+while k < points
+  let below = loop_db[k-1]
+  let above = loop_db[k]
+  if ((below >= 0) & (above < 0)) | ((below < 0) & (above >= 0))
+    let share = below / (below - above)
+    let margin = 180 + loop_deg[k-1] + share * (loop_deg[k] - loop_deg[k-1])
+    let margin = margin - 360 * floor((margin + 180) / 360)
+    if crossings = 0
+      let gbw_mhz = 10 ^ (log10(f[k-1]) + share * (log10(f[k]) - log10(f[k-1]))) / 1e6
+      let first = k
+    end
+    if margin < pm_deg
+      let pm_deg = margin
+    end
+    let crossings = crossings + 1
+  end
+  let k = k + 1
+end
+
+* gain margin at every crossing of the negative real axis, the worst kept
+let turns = floor((loop_deg + 180) / 360)
+let axis = 0
+let gain_margin_db = 1e6
+let k = 1
+while k < points
+  if turns[k] <> turns[k-1]
+    let share = (turns[k] * 360 - 180 - loop_deg[k-1]) / (loop_deg[k] - loop_deg[k-1])
+    if turns[k] < turns[k-1]
+      let share = (turns[k-1] * 360 - 180 - loop_deg[k-1]) / (loop_deg[k] - loop_deg[k-1])
+    end
+    let margin = -(loop_db[k-1] + share * (loop_db[k] - loop_db[k-1]))
+    if margin < gain_margin_db
+      let gain_margin_db = margin
+    end
+    let axis = axis + 1
+  end
+  let k = k + 1
+end
+
+* largest local maximum of the loop gain above the first crossing
+let peaks = 0
+let peak_db = -1e6
+let k = first + 1
+while k < points - 1
+  if (loop_db[k] > loop_db[k-1]) & (loop_db[k] >= loop_db[k+1])
+    if loop_db[k] > peak_db
+      let peak_db = loop_db[k]
+    end
+    let peaks = peaks + 1
+  end
+  let k = k + 1
+end
+
+if gain_db <= 0
+  echo "note: the loop gain is below 0 dB at the lowest frequency, so no crossing figures"
+else
+  if crossings = 0
+    echo "note: the loop gain never crosses 0 dB in the sweep, so no crossing figures"
+  else
+    print gbw_mhz pm_deg
+    if axis = 0
+      echo "note: the phase never reaches -180 deg in the sweep, so no gain_margin_db"
+    else
+      print gain_margin_db
+    end
+    if peaks = 0
+      echo "note: the loop gain falls without a peak above the first crossing, so no peak_db"
+    else
+      print peak_db
+    end
+  end
+end
+.endc
+.end

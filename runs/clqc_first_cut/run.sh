@@ -20,19 +20,4 @@ signoff run signoff/clqc.toml --only spec
 { echo "<!-- copied by run.sh from the table that signoff run --only spec writes -->"; cat build/signoff/clqc/spec/table.md; } > "$here/table.md"
 
 # quiescent current of the offset row's mismatch samples, which the iq row does not draw
-python3 - "$here/iq_mismatch.txt" <<'PY'
-import re, statistics, sys
-from pathlib import Path
-groups = {}
-for log in sorted(Path("build/signoff/clqc/spec/dc").glob("*_sample_*/run.log")):
-    condition = re.sub(r"_sample_\d+$", "", log.parent.name)
-    found = re.search(r"^iq_ua = (\S+)", log.read_text(), re.M)
-    if not found:
-        sys.exit(f"{log}: no iq_ua")
-    groups.setdefault(condition, []).append(float(found.group(1)))
-with open(sys.argv[1], "w") as out:
-    out.write("condition samples mean_ua sigma_ua max_ua\n")
-    for condition, values in groups.items():
-        out.write(f"{condition} {len(values)} {statistics.mean(values):.2f} "
-                  f"{statistics.stdev(values):.2f} {max(values):.2f}\n")
-PY
+.venv/bin/python -m hulq.samples build/signoff/clqc/spec/dc iq_ua ua "$here/iq_mismatch.txt"

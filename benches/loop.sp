@@ -53,8 +53,9 @@ let gain_db = loop_db[0]
 print gain_db
 
 * every 0 db crossing, interpolated in log frequency. the margin at each is 180 deg plus the
-* phase, taken into -180 to 180 deg, and the worst is kept. a crossing whose phase has turned
-* past 0 deg (right-half-plane poles of the loop gain) so reads as a negative margin.
+* phase unwrapped from dc, and the worst is kept. a phase above 0 deg (right-half-plane poles,
+* or zeros) is taken a turn lower, so every crossing outside -360 to 0 deg reads as a negative
+* margin. that fails some stable loops, and never passes a loop that has turned past -180 deg.
 let crossings = 0
 let gbw_mhz = 0
 let first = points
@@ -66,7 +67,9 @@ while k < points
   if ((below >= 0) & (above < 0)) | ((below < 0) & (above >= 0))
     let share = below / (below - above)
     let margin = 180 + loop_deg[k-1] + share * (loop_deg[k] - loop_deg[k-1])
-    let margin = margin - 360 * floor((margin + 180) / 360)
+    if margin > 180
+      let margin = margin - 360
+    end
     if crossings = 0
       let gbw_mhz = 10 ^ (log10(f[k-1]) + share * (log10(f[k]) - log10(f[k-1]))) / 1e6
       let first = k

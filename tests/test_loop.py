@@ -23,7 +23,7 @@ def lag(f, pole_hz):
 # analytic reference
 
 def reference(loop):
-    """0 dB crossings as (Hz, 180 deg + phase taken into -180 to 180 deg), negative real axis crossings as
+    """0 dB crossings as (Hz, 180 deg + unwrapped phase, a turn lower above 180 deg), negative real axis crossings as
     (Hz, -|T| dB) and local maxima of |T| dB above the first crossing, over the bench's sweep"""
     f = np.geomspace(1e-5, 1e9, 200001)
     t = loop(f)
@@ -34,7 +34,7 @@ def reference(loop):
     for k in np.flatnonzero(np.diff(np.sign(db))):
         x = brentq(lambda x: np.log(np.abs(loop(x))), f[k], f[k + 1], rtol=1e-12)
         margin = 180 + degrees[k] + np.degrees(np.angle(loop(x) / t[k]))
-        unity.append((x, (margin + 180) % 360 - 180))
+        unity.append((x, margin - 360 if margin > 180 else margin))
 
     axis = []
     turns = np.floor((degrees + 180) / 360)
@@ -125,15 +125,33 @@ def test_margin_after_a_whole_turn(tmp_path):
     figures = run("loop_band_pass.spice", tmp_path, ["gbw_mhz", "pm_deg", "gain_margin_db"])
     unity, axis, _ = reference(band_pass())
 
-    # the bump's crossings lie at about -289 and -430 deg from dc. taken into -180 to 180 deg
-    # their margins are -109 and +109 deg, so the rising crossing is the worst; 180 + phase
-    # without the turn taken out would give -251 deg at the falling one instead
+    # the bump's crossings lie at about -289 and -430 deg from dc. this loop is stable, yet
+    # both read as negative margins, and the falling one (-251 deg) is the worst. taken into
+    # -180 to 180 deg instead, the rising one would read -109 deg and the falling one +109 deg.
     margins = [margin for _, margin in unity]
-    assert len(unity) == 3 and np.argmin(margins) == 1
-    assert margins[1] == pytest.approx(-109.2, abs=0.5) and margins[2] == pytest.approx(109.3, abs=0.5)
+    assert len(unity) == 3 and np.argmin(margins) == 2
+    assert margins[1] == pytest.approx(-109.2, abs=0.5) and margins[2] == pytest.approx(-250.7, abs=0.5)
     assert figures["gbw_mhz"] == pytest.approx(unity[0][0] / 1e6, rel=0.01)
-    assert figures["pm_deg"] == pytest.approx(margins[1], abs=1)
+    assert figures["pm_deg"] == pytest.approx(margins[2], abs=1)
     assert figures["gain_margin_db"] == pytest.approx(min(margin for _, margin in axis), abs=0.2)
+
+
+def test_crossing_past_a_whole_turn_fails(tmp_path):
+    # a pole at 1 khz and four at 50 khz: the gain crosses once with the phase near -370 deg.
+    # the closed loop has a right-half-plane pair, and a margin taken into -180 to 180 deg
+    # would read +170 deg
+    figures = run("loop_five_poles.spice", tmp_path, ["gbw_mhz", "pm_deg"])
+
+    def loop(f):
+        return 1e4 * lag(f, 1e3) * lag(f, 50e3) ** 4
+
+    unity, _, _ = reference(loop)
+    assert len(unity) == 1 and unity[0][1] == pytest.approx(-190, abs=10)
+    closed = np.roots(np.polymul([1 / (2 * np.pi * 1e3), 1], np.poly([-2 * np.pi * 50e3] * 4) / (2 * np.pi * 50e3) ** 4)
+                      + np.pad([1e4], (5, 0)))
+    assert max(closed.real) > 0
+    assert figures["pm_deg"] == pytest.approx(unity[0][1], abs=1)
+    assert figures["pm_deg"] < 0
 
 
 def two_bumps(bump_gain, bump2_gain, dc_gain=1e4, pole1_hz=1e3, pole2_hz=20e6, pole3_hz=40e6,

@@ -1,6 +1,7 @@
 * clqc slew rate, unity-gain buffer, 1 V step centred on vdd/2
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
 .include ../cells/clqc_pair.spice
 .include ../cells/clqc_cm.spice
 .include ../cells/clqc.spice

@@ -5,8 +5,8 @@ CLQC is a three-stage buffer for capacitive loads of 10 pF to 1 nF, built from t
 devices sg13_hv_nmos and sg13_hv_pmos and the MIM capacitor cap_cmim for supplies of 3.0 to
 3.6 V and -40 to 125 C. It follows the cascode Miller compensation with local Q-factor control
 of "A Three-Stage Amplifier for Powering Big Capacitive Loads Using Buffered Asymmetric Dual
-Path with Cascode Miller Compensation" (section III). The schematic cells/clqc.spice is the
-first cut, sized by hand, and has no layout yet.
+Path with Cascode Miller Compensation" (section III). The schematic cells/clqc.spice is sized
+by hand and has no layout yet.
 
 Topology
 --------
@@ -23,8 +23,8 @@ is gated by v3 and the NMOS mnl shares its gate with mn2 at v2, so both paths fr
 output invert and the output stage works in class AB. mnl is twenty fingers of the mn2
 finger, so its quiescent current is twenty times the current that mn3 sets.
 
-Cm1 (the cell clqc_cm, 10 pF) runs from the output to f2, the low-impedance source of mc2,
-which acts as the current buffer Gma1. Cm2 (a 15 um by 15 um cap_cmim, about 0.34 pF) runs from
+Cm1 (the cell clqc_cm, 9.2 pF) runs from the output to f2, the low-impedance source of mc2,
+which acts as the current buffer Gma1. Cm2 (a 13 um by 13 um cap_cmim, about 0.26 pF) runs from
 v3 to the source of the common-gate device mg2, which is biased by the damping current of the
 sink md. The drain current of mg2 is mirrored into v2 by mpg and mpg2 with the cascodes mpgc
 and mpoc, so a rising v3 pulls v2 down and the local loop is negative (-Gma2). The sink mr,
@@ -41,9 +41,17 @@ Bias
 ----
 
 The NMOS diode mb0 takes the 1 uA reference at ibias. Every NMOS sink is a mirror of mb0 built
-from the unit 2 um by 8 um (0.5 uA), and the PMOS sources are mirrors of mb2 built from the
-unit 4 um by 4 um (0.5 uA). The cascode gate voltage vcn comes from the long diode mb4, fed by
-mb3.
+from the unit 4 um by 8 um (0.5 uA), and the PMOS sources are mirrors of mb2 built from the
+unit 4 um by 4 um (0.5 uA). The NMOS unit is wide so that the sinks saturate at a low drain
+voltage. mb3 feeds the cascode bias, the diode mb4 above the rppd resistor rb (500 um by
+0.5 um, about 250 kOhm). mb4 runs near the current density of the cascodes, so their sources
+f1 and f2 sit at the drop across rb, which is 1 uA times rb and holds over temperature. f2 lies
+between 0.21 and 0.36 V over the bias and resistor corners, above the saturation voltage of
+the sinks (ms1, ms2, md, mr) and below v2 less the saturation voltage of mc2 at every device
+corner, with every resistor corner and not only the one that the specification pairs with it
+(runs/clqc_loop, headroom.txt). v2 is the gate voltage of mn2 and mnl and falls to about 0.5 V
+at 125 C, so a cascode bias from a plain diode, whose drop rises with temperature, put mc2 in
+the triode region at 125 C and cost the 1 nF loop its margin.
 
 Ports
 -----
@@ -77,7 +85,7 @@ Devices
 -------
 
 Drain currents are the operating point of the unity-gain buffer with the input at VDD/2 at tt,
-27 C, 3.3 V and nominal bias, from the run of runs/clqc_first_cut (devices.txt). W is the total
+27 C, 3.3 V and nominal bias, from the run of runs/clqc_loop (devices.txt). W is the total
 width over all fingers.
 
 .. list-table::
@@ -92,14 +100,14 @@ width over all fingers.
      - function
    * - mb0
      - nmos
-     - 4
+     - 8
      - 8
      - 2
      - 1.00
      - bias diode at ibias
    * - mb1
      - nmos
-     - 4
+     - 8
      - 8
      - 2
      - 1.02
@@ -116,122 +124,123 @@ width over all fingers.
      - 8
      - 4
      - 2
-     - 1.02
+     - 1.03
      - source of the cascode bias
    * - mb4
      - nmos
-     - 1
      - 10
      - 1
-     - 1.02
-     - cascode bias diode (vcn)
+     - 1
+     - 1.03
+     - cascode bias diode (vcn), above rb
    * - mt
      - pmos
      - 32
      - 4
      - 8
-     - 4.08
+     - 4.09
      - tail of the input pair
    * - clqc_pair A, B
      - pmos
      - 2 x 30
      - 2
      - 2 x 6
-     - 2.03, 2.04
+     - 2.04, 2.05
      - input devices, two units each
    * - ms1, ms2
      - nmos
-     - 18
+     - 36
      - 8
      - 9
-     - 4.46, 4.46
+     - 4.45, 4.44
      - folded sinks
    * - mc1, mc2
      - nmos
      - 40
      - 1
      - 4
-     - 2.41, 2.43
+     - 2.40, 2.40
      - folded cascodes, mc2 is Gma1
    * - mp1a, mp1b
      - pmos
      - 18
      - 3
      - 2
-     - 2.41, 2.43
+     - 2.40, 2.41
      - first-stage mirror
    * - md
      - nmos
-     - 8
+     - 16
      - 8
      - 4
-     - 1.98
+     - 1.97
      - damping current
    * - mg2
      - nmos
      - 16
      - 1
      - 2
-     - 1.98
+     - 1.97
      - common gate of -Gma2
    * - mpg, mpg2
      - pmos
      - 8
      - 1
      - 1
-     - 1.98, 1.99
+     - 1.97, 1.99
      - damping mirror
    * - mpgc, mpoc
      - pmos
      - 8
      - 0.5
      - 1
-     - 1.98, 1.99
+     - 1.97, 1.99
      - cascodes of the damping mirror
    * - mr
      - nmos
-     - 8
+     - 16
      - 8
      - 4
-     - 1.99
+     - 2.00
      - matched return of the damping current
    * - mn2
      - nmos
-     - 2
+     - 3
      - 1
      - 1
-     - 0.79
+     - 0.78
      - second-stage input
    * - mp2a, mp2b
      - pmos
      - 4
-     - 2
      - 1
-     - 0.79, 0.79
+     - 1
+     - 0.78, 0.78
      - second-stage mirror
    * - mn3
      - nmos
-     - 3
+     - 6
      - 8
      - 1
-     - 0.79
+     - 0.78
      - sink at v3
    * - mpl
      - pmos
-     - 120
+     - 60
      - 0.5
-     - 12
-     - 14.15
+     - 6
+     - 13.85
      - output, GmL
    * - mnl
      - nmos
-     - 40
+     - 60
      - 1
      - 20
-     - 14.15
+     - 13.85
      - output, Gmf
 
-Cm1 is nine 27.2 um by 27.2 um cap_cmim units (clqc_cm), and Cm2 is one 15 um by 15 um unit.
+Cm1 is nine 26 um by 26 um cap_cmim units (clqc_cm), and Cm2 is one 13 um by 13 um unit. rb
+is one rppd strip of 500 um by 0.5 um, tied to vss at its body terminal.
 
 Current budget
 --------------
@@ -252,37 +261,37 @@ path through v3 that drove the 10 pF inner loop.
      - 1.00
    * - bias distribution and cascode bias
      - mb2, mb3
-     - 2.04
+     - 2.05
    * - input pair tail
      - mt
-     - 4.08
+     - 4.09
    * - folded cascodes, beyond the tail
      - mp1a, mp1b
-     - 4.84
+     - 4.81
    * - damping branch with its matched return
      - mpg, mpg2
-     - 3.97
+     - 3.96
    * - second stage, both branches
      - mp2a, mp2b
-     - 1.57
+     - 1.56
    * - output stage, quiescent
      - mpl
-     - 14.15
+     - 13.85
    * - total, the current fed to ibias included
      -
-     - 31.65
+     - 31.32
 
-At this point gm1 of one input device is 36.2 uS and the source transconductance of mc2
-(Gma1) is 77.0 uS, a ratio of 2.13. The pair was lengthened to 2 um (two units of 30 um each,
+At this point gm1 of one input device is 36.3 uS and the source transconductance of mc2
+(Gma1) is 76.7 uS, a ratio of 2.11. The pair was lengthened to 2 um (two units of 30 um each,
 120 um2 of gate per device) and the cascodes widened to reach it.
 
 Measured rows
 -------------
 
 The rows below were measured on the schematic by ``signoff run signoff/clqc.toml --only spec``
-from runs/clqc_first_cut/run.sh, whose table is kept in runs/clqc_first_cut/table.md. Every
-row is met on the schematic. None is met after extraction, because the amplifier has no layout
-yet.
+from runs/clqc_loop/run.sh, whose table is kept in runs/clqc_loop/table.md. Every binding row
+and every stretch row of the loop bench is met on the schematic. None is met after extraction,
+because the amplifier has no layout yet.
 
 .. list-table::
    :header-rows: 1
@@ -291,29 +300,86 @@ yet.
      - limit
      - worst
      - where
+   * - dc_gain
+     - at least 90 dB
+     - 139.8 dB
+     - ff, 125 C, 3.6 V, 10 pF, bias 15 % low
+   * - gbw_1n
+     - at least 0.4 MHz
+     - 0.431 MHz
+     - ss, 125 C, 3.0 V, bias 15 % low
+   * - pm_10p
+     - at least 40 deg
+     - 101.0 deg
+     - fs, 125 C, 3.0 V, bias 15 % high
+   * - pm_1n
+     - at least 40 deg
+     - 55.7 deg
+     - ff, -40 C, 3.6 V, bias 15 % high
+   * - slew_1n
+     - at least 0.15 V/us
+     - 0.319 V/us
+     - ss, -40 C, 3.0 V, bias 15 % low
    * - iq
      - at most 40 uA
-     - 36.84 uA
+     - 36.53 uA
      - ss, 125 C, 3.0 V, bias 15 % high
    * - offset
      - -8 to 8 mV, mean and 3 sigma
-     - -6.82 mV (mean -1.76, 3 sigma 5.06)
+     - -6.50 mV
      - tt, 125 C, 3.6 V, 40 samples
-   * - slew_1n
-     - at least 0.15 V/us
-     - 0.314 V/us
-     - ss, 125 C, 3.0 V, bias 15 % low
+   * - pm_100p (stretch)
+     - at least 40 deg
+     - 67.1 deg
+     - ff, -40 C, 3.6 V
+   * - gain_margin_10p (stretch)
+     - at least 6 dB
+     - 6.06 dB
+     - ff, -40 C, 3.0 V, bias 15 % high
+   * - gain_margin_1n (stretch)
+     - at least 6 dB
+     - 6.82 dB
+     - ff, -40 C, 3.0 V, bias 15 % high
 
-The offset row has the least margin. Its mean grows with temperature and supply, from -0.37 mV
-at -40 C and 3.0 V to -1.76 mV at 125 C and 3.6 V, while 3 sigma stays between 4.7 and 5.1 mV.
+At tt, 27 C, 3.3 V and nominal bias the quiescent current is 31.3 uA, the offset -0.22 mV and
+the slew rate 0.41 V/us, and the loop crosses 0 dB at 0.64 MHz with 102 deg at 10 pF and at
+0.71 MHz with 64 deg at 1 nF (runs/clqc_loop, nominal.txt).
+
+Loop gain
+---------
+
+The loop gain of the unity-gain buffer is flat at 140 to 153 dB up to the dominant pole near
+0.02 Hz and then falls at 20 dB a decade with a phase close to -90 deg. What follows depends on
+the load. The descriptions below are read from runs/clqc_loop, bode.txt, which holds the loop
+gain at the worst condition of each loop row.
+
+At 10 pF the crossing lies near gm1/Cm1, 0.54 to 0.96 MHz, and the phase rises towards
+-46 deg above it, because the left-half-plane zero of Gma1 and Cm1 flattens the gain. Above
+2 MHz the gain stays flat near 20 log(gm1/Gma1), -6 to -9 dB, up to a lightly damped pair
+between 10 and 20 MHz. At ff, -40 C, 3.0 V with the bias high the gain rises to -5.3 dB near
+17 MHz, and the phase passes -180 deg with 6.1 dB to spare, the least gain margin at 10 pF.
+During sizing, a shorter second-stage mirror (mp2a, mp2b), a narrower mpl and more damping
+current each lowered that peak, and wider mn2 and mnl raised it.
+
+At 1 nF the output pole lies far below the crossing, and the crossing is set by the outer loop
+and the non-dominant pair together. At ss, 125 C, 3.0 V with the bias low the gain crosses at
+0.431 MHz with 70 deg, and the phase falls through -180 deg near 1.2 MHz, 12 dB down. At ff,
+-40 C, 3.6 V with the bias high the crossing moves to 1.11 MHz, just below the pair near
+1.6 MHz, so the margin falls to 55.7 deg and the gain margin to 6.9 dB. Cm2 trades these two
+ends, since a larger Cm2 damps the pair at the fast end and lowers the crossing at the slow end.
+
+At 100 pF the first crossing is 0.91 MHz at ff, -40 C, 3.6 V, but the gain dips to -4.3 dB near
+2 MHz and rises to +0.1 dB near 3.7 MHz before it falls, so it crosses 0 dB twice more. The
+worst of the three margins is 67.1 deg. It is the loop's weakest point after the 10 pF peak,
+and the bench has no closed-loop check yet to tell how well damped it is.
 
 Benches
 -------
 
-Both benches are plain ngspice decks that include the cells and the kit's tt sections, so they
+The benches are plain ngspice decks that include the cells and the kit's tt sections, so they
 run by hand from benches/ with the kit's .spiceinit beside them. signoff replaces the models and
 cells and appends vdd, cload and ibias_tol after the deck. The bias pin is fed from an ideal
-source of 1 uA times (1 + ibias_tol). Both decks set a 1 Tohm shunt on every node, because
+source of 1 uA times (1 + ibias_tol). The decks set a 1 Tohm shunt on every node, because
 Newton otherwise fails on some mismatch samples at -40 C and ngspice falls back to an operating
 point from a transient that has not settled.
 
@@ -331,19 +397,50 @@ point from a transient that has not settled.
      - benches/slew.sp
      - rise_v_per_us, fall_v_per_us and avg_v_per_us, each over 10 % to 90 % of the output step
        for a 1 V input step centred on VDD/2, with the levels taken just before each edge
+   * - loop
+     - benches/loop.sp
+     - gain_db, gbw_mhz, pm_deg, gain_margin_db and peak_db of the loop gain of the unity-gain
+       buffer with the input at VDD/2
 
 The slew deck prints no figure when the output moved less than half the step.
+
+The loop deck breaks the feedback wire with a voltage source between the output and the
+inverting input and a current source into the output, and runs two AC sweeps from 10 uHz to
+1 GHz at 100 points a decade, one with each source driven. The two are combined into the loop
+gain by Middlebrook's double injection, so the loading of the input by the output and the
+output resistance do not enter. gain_db is read at 10 uHz, far below the dominant pole. Every
+0 dB crossing is interpolated in log frequency, and gbw_mhz is the first. The margin at a
+crossing is 180 deg plus the phase unwrapped from DC, taken a turn lower where it exceeds
+180 deg, and pm_deg is the worst over every crossing. Every crossing whose phase lies outside
+-360 to 0 deg therefore reads as a negative margin. That fails some stable loops, and never
+passes a loop whose phase has turned past -180 deg. gain_margin_db is the worst of the gain below 0 dB over every
+crossing of the negative real axis, and peak_db is the highest local maximum of the gain above
+the first crossing. A loop whose gain is below 0 dB at 10 uHz, or which never crosses 0 dB,
+prints gain_db alone, and the deck prints no gain_margin_db or peak_db where there is no such
+crossing or maximum. The tests of tests/test_loop.py hold each figure against the loop gain
+of ideal test cells worked out in numpy.
 
 Open items
 ----------
 
-The quiescent current has no mismatch in the iq row, yet it spreads with the mismatch of mn2
-and mnl. In the offset row's samples of the same run (runs/clqc_first_cut, iq_mismatch.txt)
-sigma reaches 1.8 uA at tt, -40 C and nominal bias. Scaled by the 15 % bias step, three sigma
-above the worst corner would pass 40 uA, so the sizing step must weigh the area of mn2 and
-mnl against the capacitance at v2.
+The bench reads margins only. A margin is not proof of stability, because the inner Cm1 loop
+can hold a pair that the probed outer loop does not show, and the closed-loop step and the
+closed-loop AC response that look for it are not built yet.
 
-The loop rows (dc_gain, gbw_1n, pm_10p and pm_1n) have no bench yet. The closed-loop step used
-during hand sizing, which is not kept as a bench, rang longest at 1 nF, ff, 125 C with the bias
-high, so the 1 nF phase margin at the fast, hot corner is the first thing the loop bench must
-look at.
+The quiescent current has no mismatch in the iq row, yet it spreads with the mismatch of mn2
+and mnl. In the offset row's samples (runs/clqc_loop, iq_mismatch.txt) sigma reaches 2.0 uA at
+tt, -40 C and nominal bias. Scaled by the 15 % bias step, three sigma above the worst corner
+would pass 40 uA. Wider second-stage devices reduce the spread but raise the 10 pF peak near
+17 MHz, so the sizing step must weigh the two.
+
+The fold window is narrow at 125 C. With the resistor corner that the specification pairs with
+each device corner, the least margins are 59 mV for mc2 (fs, 3.6 V, bias high) and 9 mV for md
+(ff, 3.0 V, bias low). With every resistor corner against every device corner both fall to
+4 mV, and the 1 nF margin stays at 54.4 deg or more (runs/clqc_loop, headroom.txt). The damping
+mirror devices mpg and mpg2 sit up to 57 mV inside the triode region at 125 C. Both are at the
+same drain voltage, so their ratio holds.
+
+The supply rejection through the cascode bias is lower than with the plain diode, and the
+input noise at 1 kHz is about twice the stretch row's figure (findings B3 and B5 in "Design
+review", section "Review of the cascode bias and the margin measure"). Neither has a bench
+yet.

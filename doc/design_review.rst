@@ -126,3 +126,80 @@ then.
        corner and bias, and print failing pm_deg and gain_margin_db unless it settles.
      - The loop bench (step 2) and the gma2_damping fault (step 8). Pending: clqc:spec:pm_10p,
        whose reason carries the rule, and hulq:fault:gma2_damping.
+
+Review of the cascode bias and the margin measure
+-------------------------------------------------
+
+The cascode bias of the first stage was changed from a long diode to a diode above the rppd
+resistor rb while the loop rows were brought in (runs/clqc_loop), and the loop bench's phase
+margin was given its rule for crossings past a whole turn. A review that saw only the
+specification and the change worked the cases below in ngspice. The first three findings are
+against the netlist with NMOS unit 2 um by 8 um and rb 540 um long, before the fix of B1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - B1
+     - ff, 125 C, 3.6 V, bias 15 % high, 1 nF, with the rppd at its wcs value instead of the
+       bcs value that the specification pairs with ff. f2 follows the absolute resistance, which
+       does not track the devices, so mc2 was 20 mV inside triode and pm_deg fell to 50.0 deg,
+       and below 40 deg for a resistance 4 % above wcs. At the low end, md was 14 mV inside
+       triode at ff, 125 C, 3.0 V with the bias low, and ms2 and md were 2 and 22 mV inside at
+       ss with the bcs resistor.
+     - medium
+     - The NMOS unit was widened to 4 um by 8 um, which lowers the saturation voltage of every
+       sink, and rb was shortened to 500 um to centre f2 in the wider window. With every resistor
+       corner against every device corner the least margins of mc2 and md are now 4 mV, and the
+       1 nF margin at least 54.4 deg. The window stays narrow at 125 C.
+     - The headroom table of runs/clqc_loop: every device corner against the bcs, typ and wcs
+       resistor at -40, 27 and 125 C and both supply and bias extremes, with the saturation
+       margins of mc2, ms2 and md and the 1 nF phase margin. It is a study, not a gate, since
+       the specification pairs each device corner with one resistor corner.
+   * - B2
+     - The margin measure taken into -180 to 180 deg. A loop with a pole at 1 kHz and four at
+       50 kHz crosses once near -370 deg, has a right-half-plane closed-loop pair and read
+       +170.5 deg. The band-pass test loop, which is stable, read -109 deg at a crossing 109 deg
+       from -1.
+     - medium
+     - The margin is 180 deg plus the phase unwrapped from DC, taken a turn lower only above
+       180 deg, so every crossing outside -360 to 0 deg reads negative. Stable loops with such
+       crossings fail, which is the safe side. Stability itself is left to the closed-loop step
+       of the next part, not to a count of encirclements.
+     - test_crossing_past_a_whole_turn_fails and test_margin_after_a_whole_turn in
+       tests/test_loop.py.
+   * - B3
+     - Supply rejection at 1 kHz, 3.6 V. rb raises the impedance at vcn, so ripple in the
+       current of mb3 reaches the cascode gates with more gain, and psrr fell by 1.4 to 4.2 dB
+       (52.2 dB at ff, 125 C). The old bias already missed 60 dB at 125 C.
+     - low
+     - None yet. psrr_1k is a stretch row without a bench. Cascoding mb3 is the fix to weigh
+       when the bench exists.
+     - The psrr bench. Pending: hulq:stretch:psrr_noise_area.
+   * - B4
+     - The run report quoted a least mc2 margin of 61 mV at fs, 125 C, 3.6 V, taken before mn2
+       and mnl were widened. The headroom table of the same run gave 37 mV.
+     - low
+     - The report quotes the run's own headroom.txt.
+     - No test applies.
+   * - B5
+     - Input-referred noise at 1 kHz with 10 pF, both before and after the change: 198 nV/rtHz
+       at tt, 27 C, 3.3 V and 252 nV/rtHz at ss, 125 C, 3.0 V, against the 100 nV/rtHz of
+       noise_1k.
+     - low
+     - None yet. noise_1k is a stretch row without a bench, and the noise has not been broken
+       down by device.
+     - The noise bench. Pending: hulq:stretch:psrr_noise_area.
+   * - checked
+     - Supply ramps of 0.1 us to 1 ms from 0 V at eight corner and load cases, and a late bias
+       pin. Mismatch of 20 and 10 samples at ff and fs, 125 C, 3.6 V, 1 nF. The thermal noise of
+       rb at four corners.
+     - none
+     - No fault. The bias chain has no self-biased loop and found no second operating point.
+       Under mismatch pm_deg stayed between 55.0 and 68.1 deg. rb adds under 1 nV/rtHz at 1 kHz.
+     - No test applies. The reviewer's decks were not kept.

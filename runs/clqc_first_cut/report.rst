@@ -6,7 +6,8 @@ and slew benches feed: iq, offset and slew_1n, at every corner and condition of 
 specification. It was made by run.sh in this folder, which writes devices.txt (the operating
 point of every device at tt, 27 C, 3.3 V, from devices.sp), runs
 ``signoff run signoff/clqc.toml --only spec`` and writes iq_mismatch.txt from that run's logs.
-table.md is signoff's table of that run, copied by run.sh.
+table.md is signoff's table of that run, copied by run.sh. The run was made on the cells of
+commit 37b9fd3; the amplifier has since changed, and runs/clqc_loop measures the present one.
 
 The run holds 450 dc runs (90 at the corners and 360 mismatch samples at tt) and 90 slew runs,
 and took about 40 s on eight cores.

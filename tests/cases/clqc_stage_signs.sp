@@ -1,6 +1,7 @@
 * clqc low-frequency gain of each stage, outer loop open for ac
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
 .include ../../cells/clqc_pair.spice
 .include ../../cells/clqc_cm.spice
 .include ../../cells/clqc.spice

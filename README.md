@@ -36,7 +36,7 @@ into .venv. Every one of them is served, so none has a stand-in.
 | cell | contents | ports |
 |---|---|---|
 | clqc_pair | the PMOS input pair (sg13_hv_pmos), common-centroid ABBA with one dummy at each end, inside a closed n-tap ring tied to the common source | inp, inn, d1, d2, s |
-| clqc_cm | the Cm1 array of cap_cmim units, about 10 pF | top, bot |
+| clqc_cm | the Cm1 array of cap_cmim units, about 9.2 pF | top, bot |
 
 `python -m hulq cells` reads specs/cells.toml, checks every value before it writes anything,
 writes a Magic script for each cell under build/layout/, runs Magic in batch to make
@@ -53,6 +53,7 @@ doc/clqc.rst.
 |---|---|---|
 | dc | benches/dc.sp | iq_ua, vos_mv |
 | slew | benches/slew.sp | rise_v_per_us, fall_v_per_us, avg_v_per_us |
+| loop | benches/loop.sp | gain_db, gbw_mhz, pm_deg, gain_margin_db, peak_db |
 
 The decks include the cells and the kit's typical sections, so each one also runs by hand from
 benches/ with the kit's .spiceinit beside it. The tests run them through hulq.bench, which sets

@@ -89,10 +89,11 @@ let gain_margin_db = 1e6
 let k = 1
 while k < points
   if turns[k] <> turns[k-1]
-    let share = (turns[k] * 360 - 180 - loop_deg[k-1]) / (loop_deg[k] - loop_deg[k-1])
-    if turns[k] < turns[k-1]
-      let share = (turns[k-1] * 360 - 180 - loop_deg[k-1]) / (loop_deg[k] - loop_deg[k-1])
+    let edge = turns[k]
+    if turns[k-1] > edge
+      let edge = turns[k-1]
     end
+    let share = (edge * 360 - 180 - loop_deg[k-1]) / (loop_deg[k] - loop_deg[k-1])
     let margin = -(loop_db[k-1] + share * (loop_db[k] - loop_db[k-1]))
     if margin < gain_margin_db
       let gain_margin_db = margin

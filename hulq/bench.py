@@ -21,20 +21,24 @@ class BenchError(ngspice.SimulationError):
     pass
 
 
-def render(deck, corner="tt", temperature=27, parameters=None, cells=None):
-    """a bench deck ready for one run: the kit's sections for the corner, cell files swapped
-    where asked, and the conditions appended after the deck so that they win, as signoff
-    appends its own"""
+def render(deck, corner="tt", temperature=27, parameters=None, cells=None, sections=None):
+    """a bench deck ready for one run: the kit's sections for the corner, or those given in
+    sections (for example {"RES": "res_wcs"}), cell files swapped where asked, and the
+    conditions appended after the deck so that they win, as signoff appends its own"""
     deck = Path(deck)
     if not deck.is_file():
         raise BenchError(f"{deck}: no such deck")
     if corner not in CORNERS:
         raise BenchError(f"no corner {corner!r}; the corners are {', '.join(CORNERS)}")
+    chosen_sections = {**CORNERS[corner], **(sections or {})}
+    if chosen_sections.keys() != CORNERS[corner].keys():
+        raise BenchError(f"no library {', '.join(sorted(set(sections) - set(CORNERS[corner])))}; "
+                         f"the libraries are {', '.join(CORNERS[corner])}")
     text = deck.read_text()
     cells = {name: Path(path) for name, path in (cells or {}).items()}
 
     def library(match):
-        return f".lib corner{match.group(1)}.lib {CORNERS[corner][match.group(1)]}"
+        return f".lib corner{match.group(1)}.lib {chosen_sections[match.group(1)]}"
 
     def include(match):
         path = Path(match.group(1))

@@ -100,3 +100,14 @@ def test_render_sets_every_library(corner, sections):
     assert f".lib cornerCAP.lib {cap}\n" in text
     assert f".lib cornerRES.lib {res}\n" in text
     assert "mos_tt" not in text
+
+
+def test_render_takes_a_section_apart_from_the_corner():
+    text = bench.render(BENCHES / "loop.sp", corner="ff", sections={"RES": "res_wcs"})
+    assert ".lib cornerMOShv.lib mos_ff\n" in text and ".lib cornerCAP.lib cap_bcs\n" in text
+    assert ".lib cornerRES.lib res_wcs\n" in text and "res_bcs" not in text
+
+
+def test_render_refuses_an_unknown_library():
+    with pytest.raises(bench.BenchError, match="no library HBT"):
+        bench.render(BENCHES / "loop.sp", sections={"HBT": "hbt_typ"})

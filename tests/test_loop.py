@@ -16,6 +16,11 @@ def run(cell, folder, figures, **parameters):
     return bench.run(BENCH, folder, figures, cells={"clqc": CASES / cell}, parameters=parameters)
 
 
+def band_pass(f, gain, centre_hz, q=10):
+    x = 1j * f / (centre_hz * q)
+    return gain * x / (1 + x - (f / centre_hz) ** 2)
+
+
 def lag(f, pole_hz):
     return 1 / (1 + 1j * f / pole_hz)
 
@@ -113,17 +118,11 @@ def test_worst_phase_margin_over_crossings(tmp_path, pole2_hz, bump_gain, worst)
     assert "gain_margin_db" not in figures
 
 
-def band_pass(dc_gain=1e4, pole1_hz=1e3, pole2_hz=20e6, bump_gain=3, bump_hz=200e6, bump_q=10):
-    def loop(f):
-        x = 1j * f / (bump_hz * bump_q)
-        bump = bump_gain * x / (1 + x - (f / bump_hz) ** 2)
-        return dc_gain * lag(f, pole1_hz) * lag(f, pole2_hz) + bump
-    return loop
-
-
 def test_margin_after_a_whole_turn(tmp_path):
-    figures = run("loop_band_pass.spice", tmp_path, ["gbw_mhz", "pm_deg", "gain_margin_db"])
-    unity, axis, _ = reference(band_pass())
+    # two poles and a band-pass of gain 3; the third pole of the cell is put far out of the sweep
+    figures = run("loop_two_bumps.spice", tmp_path, ["gbw_mhz", "pm_deg", "gain_margin_db"],
+                  pole3_hz="1t", bump_gain=3)
+    unity, axis, _ = reference(two_bumps(3, 0, pole3_hz=1e12))
 
     # the bump's crossings lie at about -289 and -430 deg from dc. this loop is stable, yet
     # both read as negative margins, and the falling one (-251 deg) is the worst. taken into
@@ -156,13 +155,9 @@ def test_crossing_past_a_whole_turn_fails(tmp_path):
 
 def two_bumps(bump_gain, bump2_gain, dc_gain=1e4, pole1_hz=1e3, pole2_hz=20e6, pole3_hz=40e6,
               bump_hz=200e6, bump2_hz=600e6, bump_q=10):
-    def band_pass(f, gain, centre_hz):
-        x = 1j * f / (centre_hz * bump_q)
-        return gain * x / (1 + x - (f / centre_hz) ** 2)
-
     def loop(f):
         main = dc_gain * lag(f, pole1_hz) * lag(f, pole2_hz) * lag(f, pole3_hz)
-        return main + band_pass(f, bump_gain, bump_hz) + band_pass(f, bump2_gain, bump2_hz)
+        return main + band_pass(f, bump_gain, bump_hz, bump_q) + band_pass(f, bump2_gain, bump2_hz, bump_q)
     return loop
 
 

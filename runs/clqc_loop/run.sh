@@ -14,7 +14,7 @@ signoff run signoff/clqc.toml --only spec
 import csv, os, re, subprocess, sys, tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from hulq import bench, ngspice, samples
+from hulq import bench, samples
 
 here = Path(sys.argv[1])
 work = Path(tempfile.mkdtemp())
@@ -55,17 +55,14 @@ deck.insert(start, "let v2 = v(xdut.v2)\nlet f2 = v(xdut.f2)\nprint v2 f2")
 
 # every kit corner of the resistor against every corner of the devices, since rb sets the
 # fold nodes and does not track the devices; the 1 nF loop at the same condition
-def rendered(deck, corner, resistor, temperature, parameters):
-    text = bench.render(deck, corner=corner, temperature=temperature, parameters=parameters)
-    return re.sub(r"^\.lib cornerRES\.lib \S+$", f".lib cornerRES.lib res_{resistor}", text, flags=re.M)
-
 def condition(corner, resistor, temperature, vdd, tolerance):
     name = f"{corner}_{resistor}_{temperature}_{vdd}_{tolerance}"
     parameters = {"vdd": vdd, "ibias_tol": tolerance}
-    printed = ngspice.simulate(rendered(work / "headroom.sp", corner, resistor, temperature, parameters),
-                               work / f"headroom_{name}", margins + ["v2", "f2"], name="headroom.sp")
-    loop = ngspice.simulate(rendered("benches/loop.sp", corner, resistor, temperature, {**parameters, "cload": "1n"}),
-                            work / f"loop_{name}", ["pm_deg"], name="loop.sp")
+    sections = {"RES": f"res_{resistor}"}
+    printed = bench.run(work / "headroom.sp", work / f"headroom_{name}", margins + ["v2", "f2"], corner=corner,
+                        temperature=temperature, parameters=parameters, sections=sections)
+    loop = bench.run("benches/loop.sp", work / f"loop_{name}", ["pm_deg"], corner=corner, temperature=temperature,
+                     parameters={**parameters, "cload": "1n"}, sections=sections)
     paired = bench.CORNERS[corner]["RES"] == f"res_{resistor}"
     others = [label for label in margins if label not in ("sat_mpg", "sat_mpg2")]
     least = min(others, key=lambda label: printed[label])

@@ -1,4 +1,4 @@
-* clqc loop gain, unity-gain buffer with a double-injection probe in the feedback path
+* clqc loop gain, unity-gain buffer with a double-injection probe in the feedback path, closed-loop response and step
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -16,7 +16,15 @@
 vdd vdd 0 {vdd}
 ifeed vdd ibias {ibias_nominal*(1+ibias_tol)}
 
-vin inp 0 {vdd/2}
+* the 10 mv step comes after 100 ticks of 2 ns and is followed by 4000 more. that window of 8 us
+* holds 20 time constants of the slowest crossing the 1 nf rows allow (0.4 mhz).
+.param step=10m tick=2n span=4000 step_at={100*tick}
+.csparam step={step}
+.csparam tick={tick}
+.csparam span={span}
+.csparam step_at={step_at}
+
+vin inp 0 dc {vdd/2} ac 0 pwl(0 {vdd/2} {step_at} {vdd/2} {step_at+1n} {vdd/2+step})
 xdut vdd 0 inp fb out ibias clqc
 cload out 0 {cload}
 
@@ -117,24 +125,97 @@ while k < points - 1
   let k = k + 1
 end
 
+set loopplot = $curplot
+
+* closed loop from 5 times the first crossing, dense enough for a pair damped at 0.002
+if crossings > 0
+  let lowest = 5e6 * gbw_mhz
+  if lowest < 1e9
+    alter @vprobe[acmag] = 0
+    alter @iprobe[acmag] = 0
+    alter @vin[acmag] = 1
+    ac dec 2000 $&lowest 1g
+    let cl_peak_db = vecmax(db(v(out)))
+    set closedplot = $curplot
+  end
+end
+
+* closed-loop step, the deviation from the output's own level before the step plus the step
+let finish = step_at + span * tick
+tran $&tick $&finish 0 $&tick
+let reached = time[length(time) - 1]
+set rawplot = $curplot
+
+* linearize fills the whole requested span even after an aborted run, so the end is read from
+* the raw points. every comparison is written so that a vector that fails to evaluate leaves
+* settled at 0.
+linearize v(out)
+let settled = 0
+let start = step_at / tick
+let samples = length(time)
+let reached = {$rawplot}.reached
+if (samples = start + span + 1) & (reached >= (step_at + span * tick) * (1 - 1e-9))
+  let deviation = v(out) - v(out)[start - 1] - step
+  let quarter = span / 4
+  let last = samples - 1
+  let late = vecmax(abs(deviation[start + 3 * quarter, last]))
+  let before = vecmax(abs(deviation[start + 2 * quarter, start + 3 * quarter]))
+  let step_end_pct = 100 * abs(deviation[last]) / step
+  let step_late_pct = 100 * late / step
+  if (step_end_pct <= 1) & ((late <= 1e-3 * step) | (late <= 1.2 * before))
+    let settled = 1
+  end
+  print settled step_end_pct step_late_pct
+  if before > 0
+    let step_growth = late / before
+    print step_growth
+  end
+else
+  echo "error: the step ended at $&reached s, short of its window"
+end
+set stepplot = $curplot
+
+setplot $loopplot
+let settled = {$stepplot}.settled
 if gain_db <= 0
   echo "note: the loop gain is below 0 dB at the lowest frequency, so no crossing figures"
 else
   if crossings = 0
     echo "note: the loop gain never crosses 0 dB in the sweep, so no crossing figures"
   else
-    print gbw_mhz pm_deg
-    if axis = 0
-      echo "note: the phase never reaches -180 deg in the sweep, so no gain_margin_db"
-    else
-      print gain_margin_db
-    end
+    print gbw_mhz
     if peaks = 0
       echo "note: the loop gain falls without a peak above the first crossing, so no peak_db"
     else
       print peak_db
     end
+    if lowest < 1e9
+      let cl_peak_db = {$closedplot}.cl_peak_db
+      print cl_peak_db
+    else
+      echo "note: five times the first crossing lies above the sweep, so no cl_peak_db"
+    end
   end
+end
+
+* a bode margin means nothing for a loop whose closed loop does not settle
+if settled = 1
+  if (gain_db > 0) & (crossings > 0)
+    print pm_deg
+    if axis = 0
+      echo "note: the phase never reaches -180 deg in the sweep, so no gain_margin_db"
+    else
+      print gain_margin_db
+    end
+  end
+else
+  echo "note: the closed-loop step has not settled, so pm_deg and gain_margin_db are printed as failing values"
+  if (gain_db > 0) & (crossings > 0)
+    echo "note: the probe's worst phase margin was $&pm_deg deg"
+  end
+  let pm_deg = -180
+  let gain_margin_db = -100
+  print pm_deg gain_margin_db
 end
 .endc
 .end

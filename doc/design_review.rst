@@ -50,8 +50,8 @@ then.
        turned a whole turn at a later crossing (test_margin_after_a_whole_turn), and its gain
        margin and peak over several crossings in both orders
        (test_worst_gain_margin_over_axis_crossings, test_peak_is_the_highest_maximum). The
-       closed-loop 10 mV step at 10 pF (step 2, third part) and the gma2_damping fault
-       (step 8) are not built. Pending: clqc:spec:pm_10p, hulq:fault:gma2_damping.
+       closed-loop step is covered as S1. The gma2_damping fault (step 8) is not built.
+       Pending: hulq:fault:gma2_damping.
    * - R4
      - DC bench, tt, 27 C. The 1 uA damping current landed on v2 with no return and offset the
        pair by Idamp/gm1, 21 to 37 mV.
@@ -122,10 +122,110 @@ then.
        1: a single crossing with an unstable closed loop").
        The same model needs Gma2 of about 24 uS or more to settle.
      - high
-     - Not built yet. The loop bench must also run the closed-loop small step at the same load,
-       corner and bias, and print failing pm_deg and gain_margin_db unless it settles.
-     - The loop bench (step 2) and the gma2_damping fault (step 8). Pending: clqc:spec:pm_10p,
-       whose reason carries the rule, and hulq:fault:gma2_damping.
+     - The loop bench also runs a 10 mV closed-loop step at the same load, corner and bias, and
+       prints pm_deg = -180 and gain_margin_db = -100 beside settled = 0 unless the step
+       settles. The rule is given under C1 and D3.
+     - The loop bench on the same nodal model with the output clamped to the rails
+       (test_review_case_s1 in tests/test_loop.py): with Gma2 = 0 the model has a
+       right-half-plane pair in numpy and the bench prints settled = 0 and failing margins, and
+       with Gma2 = 30 uS it prints settled = 1 and the margin worked out in numpy. The
+       gma2_damping fault (step 8) is not built. Pending: hulq:fault:gma2_damping.
+
+Review of the S1 change and of the work orders
+----------------------------------------------
+
+The findings below were raised against the changed plan ("Design review of the architecture",
+sections "Review of the S1 change" and "Review of the work orders for steps 2 to 4"). The
+closed-loop checks of the loop bench answer C1 to C4, D2 and D3. The test cells are ideal
+elements in tests/cases, and each figure the tests hold is worked out in numpy or in closed form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - A stable follower, 10 mV step. After settling the deviation is a constant 0.06 to
+       0.8 uV with jitter under 1 nV, and the last part of the window read a few pV larger than
+       the part before, so a growth rule with no floor failed a stable loop.
+     - high
+     - Growth counts only above 0.1 % of the step, and the deviation is taken from the output's
+       own level before the step plus the step.
+     - A constant residual of 0.5 uV from a DC gain of 19999 (test_constant_residual_settles)
+       and an input offset of twice the step (test_offset_does_not_enter) both print
+       settled = 1.
+   * - C2
+     - Nodal model at ff values, 10 pF, Gma2 = 42 uS. A closed-loop pair near 39.6 MHz damped at
+       0.002 peaks by 21 dB, while the probe shows one crossing at 89 deg and the step settles.
+     - high
+     - The loop bench prints cl_peak_db, the largest closed-loop gain above five times the first
+       crossing, swept at 2000 points a decade so that a pair damped at 0.002 is read within
+       0.4 dB. The project row cl_peak holds it at 0 dB or less. The model's bound on the
+       damping ratio belongs to steps 4 and 5.
+     - test_closed_loop_peak in tests/test_loop.py: a pair damped at 0.01 reads +8.0 dB and
+       one damped at 0.7 reads -6.0 dB, each within 0.2 dB of ring_gain / (2 damping), and a
+       case where the one-pole tail at five times the crossing is the highest pins the band's
+       lower edge. The row is measured at 270 conditions. Pending: hulq:sizing:symbolic_model.
+   * - C3
+     - With pm_100p and both gain-margin rows stretch rows, an unsettled step at 100 pF gated
+       nothing, although the whole load range is binding.
+     - medium
+     - settled is its own figure, held at 1 by a project row at 10 pF, 100 pF and 1 nF at
+       every corner, and pm_deg still prints a failing value where the step has not settled.
+     - The settled row in signoff/clqc.toml, and test_slow_tail, where an unsettled step
+       prints failing pm_deg and gain_margin_db beside settled = 0.
+   * - C4
+     - Step 6 still named the 10 pF transient that the loop bench carries, so the S1 work could
+       be put off.
+     - low
+     - The loop bench carries the step from step 2 on, and step 6 is the psrr and noise benches
+       alone.
+     - test_review_case_s1.
+   * - D1
+     - The built pair at 2 uA gives gm1 = 46 uS, and an sg13_hv_nmos cascode at 2 uA reaches
+       at most 76 uS, so Gma1 near three times gm1 cost cascode current.
+     - high
+     - Gma1 is held at two to three times gm1 by a longer pair and more cascode current. The
+       first cut has a ratio of 2.11.
+     - The loop rows at 10 pF at every corner. The agreement at 10 pF (step 4) is not built.
+       Pending: hulq:sizing:agreement.
+   * - D2
+     - settled and cl_peak run only at each corner's own temperature and supply with the
+       nominal bias, while C2 was found with the bias high.
+     - high
+     - Both rows take the phase-margin rows' grid of temperature, supply and bias tolerance, at
+       10 pF, 100 pF and 1 nF.
+     - The rows settled and cl_peak in signoff/clqc.toml, read by ``signoff validate`` and run
+       at all 270 conditions by every sign-off run.
+   * - D3
+     - Ringing that grows from 0.2 % to 0.5 % of the step over the window grows 1.26 times a
+       quarter, under a factor of 1.5, so a slowly diverging loop printed settled = 1.
+     - medium
+     - The last quarter is held against the quarter before, and growth of more than 1.2 times
+       above the 0.1 % floor counts.
+     - test_ringing in tests/test_loop.py, a pair outside the probed loop whose envelope is
+       worked out by hand: growth of 1.3 and 1.25 a quarter ending at 0.5 % prints settled = 0,
+       1.15 prints 1, decay prints 1, and growth of 1.3 ending at 0.11 % and 0.09 % prints 0 and
+       1. A one-pole tail ending at 1.05 % and 0.95 % of the step prints 0 and 1
+       (test_slow_tail). A loop that grows by less than 1.2 times a quarter and ends under 1 %
+       passes by this rule.
+   * - D4
+     - A 125 C table swept at 27 C passes a weak-inversion check of gm/ID when n is taken from
+       the same table.
+     - medium
+     - n from the 27 C table, UT at 125 C, and a second simulation at 125 C.
+     - The table tests of step 3, not built. Pending: hulq:sizing:gmid_tables.
+   * - D5
+     - In the nodal model at 10 pF, a 0.3 dB difference of an inner peak moved the worst
+       margin from 58.6 deg to 108.5 deg.
+     - medium
+     - The agreement test also compares peak_db and the margin at each crossing matched by
+       frequency.
+     - The agreement test of step 4, not built. Pending: hulq:sizing:agreement.
 
 Review of the cascode bias and the margin measure
 -------------------------------------------------

@@ -13,7 +13,8 @@ class SimulationError(RuntimeError):
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.()\[\]#@:]*)\s*=\s*(\S+)")
 FAULT = re.compile(r"^\s*(error|fatal)\b|\bfailed\b|\baborted\b|timestep too small|could not find"
-                   r"|no simulations run|simulation interrupted|is not a valid", re.IGNORECASE)
+                   r"|no simulations run|simulation interrupted|is not a valid|is not available",
+                   re.IGNORECASE)
 
 
 def prepare(folder):

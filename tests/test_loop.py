@@ -1,15 +1,20 @@
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+import scipy.linalg
 from scipy.optimize import brentq
 
 from hulq import bench, ngspice
 
 CASES = Path(__file__).parent / "cases"
+FAULTS = Path(__file__).parent / "faults"
 BENCH = Path(__file__).parent.parent / "benches" / "loop.sp"
 
-CROSSING = ["gbw_mhz", "pm_deg", "gain_margin_db", "peak_db"]
+CROSSING = ["gbw_mhz", "peak_db", "cl_peak_db"]
 
 
 def run(cell, folder, figures, **parameters):
@@ -138,8 +143,8 @@ def test_margin_after_a_whole_turn(tmp_path):
 def test_crossing_past_a_whole_turn_fails(tmp_path):
     # a pole at 1 khz and four at 50 khz: the gain crosses once with the phase near -370 deg.
     # the closed loop has a right-half-plane pair, and a margin taken into -180 to 180 deg
-    # would read +170 deg
-    figures = run("loop_five_poles.spice", tmp_path, ["gbw_mhz", "pm_deg"])
+    # would read +170 deg. the step does not settle either, so the probe's margin is in a note.
+    figures = run("loop_five_poles.spice", tmp_path, ["gbw_mhz", "pm_deg", "settled"])
 
     def loop(f):
         return 1e4 * lag(f, 1e3) * lag(f, 50e3) ** 4
@@ -149,7 +154,10 @@ def test_crossing_past_a_whole_turn_fails(tmp_path):
     closed = np.roots(np.polymul([1 / (2 * np.pi * 1e3), 1], np.poly([-2 * np.pi * 50e3] * 4) / (2 * np.pi * 50e3) ** 4)
                       + np.pad([1e4], (5, 0)))
     assert max(closed.real) > 0
-    assert figures["pm_deg"] == pytest.approx(unity[0][1], abs=1)
+
+    probe = re.search(r"probe's worst phase margin was (\S+) deg", (tmp_path / "loop.log").read_text())
+    assert float(probe.group(1)) == pytest.approx(unity[0][1], abs=1)
+    assert figures["settled"] == 0
     assert figures["pm_deg"] < 0
 
 
@@ -200,6 +208,11 @@ def test_no_crossing_prints_no_figures(tmp_path, conditions, gain_db, note):
     assert figures["gain_db"] == pytest.approx(gain_db, abs=0.1)
     for name in CROSSING:
         assert name not in figures
+
+    # a closed-loop gain of 1/3 or 10/11 leaves the step far from its target, and the margins
+    # are printed as failing values
+    assert figures["settled"] == 0
+    assert figures["pm_deg"] == -180 and figures["gain_margin_db"] == -100
     assert f"note: the loop gain {note}" in (tmp_path / "loop.log").read_text()
 
 
@@ -257,3 +270,198 @@ def test_missing_cell_file_fails(tmp_path):
 def test_garbled_cell_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="ngspice reported"):
         run("loop_garbled.spice", tmp_path, ["gain_db"])
+
+
+# closed-loop step and response
+
+STEP, TICK, SPAN = 10e-3, 2e-9, 4000
+WINDOW = TICK * SPAN
+QUARTER = WINDOW / 4
+
+
+def test_step_window_is_the_one_worked_below():
+    assert ".param step=10m tick=2n span=4000 step_at={100*tick}" in BENCH.read_text()
+
+    # 20 time constants of the least crossing that the 1 nf rows allow
+    assert WINDOW >= 20 / (2 * np.pi * 0.4e6)
+
+
+# review case s1: the nodal model of the plan at 10 pf, which the probe passes with ~109 deg
+
+S1 = {"cm1": 10e-12, "gm1": 45e-6, "gma1": 135e-6, "gm2": 33e-6, "gml": 290e-6, "gmf": 290e-6,
+      "c2": 0.15e-12, "c3": 0.15e-12, "ro2": 50e6, "ro3": 10e6, "rout": 200e3, "cm2": 0.5e-12}
+S1_LOAD = 10e-12
+
+
+def s1_matrices(gma2):
+    """conductance and capacitance matrices of loop_review_s1.spice, nodes v2 a1 v3 a2 out inn inp"""
+    p = S1 | {"gma2": gma2}
+    index = {name: k for k, name in enumerate(["v2", "a1", "v3", "a2", "out", "inn", "inp"])}
+    g = np.zeros((7, 7))
+    c = np.zeros((7, 7))
+
+    def branch(matrix, a, b, value):
+        for x, y, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            if x in index and y in index:
+                matrix[index[x], index[y]] += sign * value
+
+    def source(plus, minus, control_plus, control_minus, value):
+        for x, y, sign in ((plus, control_plus, 1), (plus, control_minus, -1),
+                           (minus, control_plus, -1), (minus, control_minus, 1)):
+            if x in index and y in index:
+                g[index[x], index[y]] += sign * value
+
+    source("vss", "v2", "inn", "inp", p["gm1"])
+    source("v2", "a1", "vss", "a1", p["gma1"])
+    branch(c, "out", "a1", p["cm1"])
+    branch(g, "v2", "vss", 1 / p["ro2"])
+    branch(c, "v2", "vss", p["c2"])
+    source("vss", "v3", "v2", "vss", p["gm2"])
+    branch(g, "v3", "vss", 1 / p["ro3"])
+    branch(c, "v3", "vss", p["c3"])
+    branch(c, "v3", "a2", p["cm2"])
+    source("a2", "vss", "a2", "vss", p["gma2"])
+    branch(g, "a2", "vss", 1e-12)
+    source("v2", "vss", "a2", "vss", p["gma2"])
+    source("out", "vss", "v3", "vss", p["gml"])
+    source("out", "vss", "v2", "vss", p["gmf"])
+    branch(g, "out", "vss", 1 / p["rout"])
+    branch(c, "out", "vss", S1_LOAD)
+
+    # the input rows hold inp at 0 and inn at 1 (open loop) or at out (closed)
+    g[5:] = 0
+    c[5:] = 0
+    g[6, 6] = 1
+    return g, c, index
+
+
+def s1_loop(gma2):
+    g, c, index = s1_matrices(gma2)
+    g[5, 5] = 1
+    rhs = np.zeros(7)
+    rhs[5] = 1
+
+    def loop(f):
+        s = 2j * np.pi * np.atleast_1d(f)[:, None, None]
+        gain = -np.linalg.solve(g + s * c, np.broadcast_to(rhs[:, None], (s.shape[0], 7, 1)))[:, index["out"], 0]
+        return gain if np.ndim(f) else gain[0]
+    return loop
+
+
+def s1_closed_poles(gma2):
+    g, c, index = s1_matrices(gma2)
+    g[5, 5], g[5, index["out"]] = 1, -1
+    poles = scipy.linalg.eigvals(g, -c)
+    return poles[np.isfinite(poles)]
+
+
+@pytest.mark.parametrize("gma2", [0, 30e-6], ids=["undamped", "damped"])
+def test_review_case_s1(tmp_path, gma2):
+    figures = run("loop_review_s1.spice", tmp_path, ["settled", "pm_deg", "gain_margin_db"],
+                  **S1, gma2=gma2, cload=S1_LOAD)
+    unity, axis, _ = reference(s1_loop(gma2))
+    poles = s1_closed_poles(gma2)
+
+    # the probe alone passes both
+    assert min(margin for _, margin in unity) > 40
+    assert figures["gbw_mhz"] == pytest.approx(unity[0][0] / 1e6, rel=0.01)
+    if gma2 == 0:
+        assert max(poles.real) > 0
+        assert figures["settled"] == 0
+        assert figures["pm_deg"] < 40 and figures["gain_margin_db"] < 6
+    else:
+        assert max(poles.real) < 0
+        assert figures["settled"] == 1
+        assert figures["pm_deg"] == pytest.approx(min(margin for _, margin in unity), abs=1)
+        assert figures["gain_margin_db"] == pytest.approx(min(margin for _, margin in axis), abs=0.2)
+
+
+# settling rule on loop_ringing.spice: a one-pole loop of gbw_hz, plus a pair from the input
+# alone whose step response is ring_gain step e^(-z w0 t) sin(wd t) / sqrt(1 - z^2), divided by
+# |1 + A(j w0)| on its way through the closed loop
+
+def ringing(growth, end_pct, ring_hz=10e6, gbw_hz=1e6):
+    """parameters of a pair that grows by growth a quarter and whose envelope ends at end_pct of
+    the step, with the last-quarter peak and the growth read off the envelope by hand"""
+    rate = np.log(growth) / QUARTER
+    damping = -rate / (2 * np.pi * ring_hz)
+    through = 1 / abs(1 + gbw_hz / (1j * ring_hz))
+    gain = end_pct / 100 * np.sqrt(1 - damping ** 2) / through / np.exp(rate * WINDOW)
+    late = end_pct * max(1, growth ** -1)
+    return {"ring_gain": gain, "ring_damping": damping, "ring_hz": ring_hz, "gbw_hz": gbw_hz}, late
+
+
+@pytest.mark.parametrize("growth, end_pct, settled", [
+    (1.3, 0.5, 0),
+    (1.25, 0.5, 0),
+    (1.15, 0.5, 1),
+    (1 / 1.3, 0.7, 1),
+    (1.3, 0.11, 0),
+    (1.3, 0.09, 1),
+], ids=["grows", "grows_past_factor", "grows_inside_factor", "decays", "above_floor", "under_floor"])
+def test_ringing(tmp_path, growth, end_pct, settled):
+    parameters, late_pct = ringing(growth, end_pct)
+    figures = run("loop_ringing.spice", tmp_path, ["settled", "step_late_pct", "step_growth"], **parameters)
+    assert figures["step_growth"] == pytest.approx(growth, rel=0.02)
+    assert figures["step_late_pct"] == pytest.approx(late_pct, rel=0.02)
+    assert figures["settled"] == settled
+
+
+def test_constant_residual_settles(tmp_path):
+    # a dc gain of 19999 leaves step / 20000 = 0.5 uV, below the floor, and the same in both quarters
+    figures = run("loop_ringing.spice", tmp_path, ["settled", "step_end_pct", "step_growth"], dc_gain=19999)
+    assert figures["step_end_pct"] == pytest.approx(100 / 20000, rel=0.01)
+    assert figures["step_growth"] == pytest.approx(1, abs=1e-3)
+    assert figures["settled"] == 1
+
+
+def test_offset_does_not_enter(tmp_path):
+    # an input offset of twice the step moves the output's level before and after the step alike
+    figures = run("loop_ringing.spice", tmp_path, ["gain_db", "settled", "step_end_pct"], offset="20m")
+    assert figures["step_end_pct"] < 1e-3
+    assert figures["settled"] == 1
+
+
+@pytest.mark.parametrize("end_pct, settled", [(1.05, 0), (0.95, 1)], ids=["past", "inside"])
+def test_slow_tail(tmp_path, end_pct, settled):
+    # one pole alone: the deviation is the step times e^(-w t) at the window's end, w the
+    # closed-loop pole 2 pi gbw_hz (1 + 1/A0)
+    dc_gain = 1e6
+    gbw_hz = -np.log(end_pct / 100) / WINDOW / (2 * np.pi * (1 + 1 / dc_gain))
+    figures = run("loop_ringing.spice", tmp_path, ["settled", "step_end_pct"], dc_gain=dc_gain, gbw_hz=gbw_hz)
+    assert figures["step_end_pct"] == pytest.approx(end_pct, rel=0.01)
+    assert figures["settled"] == settled
+    if not settled:
+        assert figures["pm_deg"] < 40 and figures["gain_margin_db"] < 6
+
+
+# closed-loop peak: above five times the first crossing the closed loop of loop_ringing.spice is
+# the pair's ring_gain / (2 ring_damping) at its centre, over the one pole's 1 / |1 + j f / gbw|
+
+@pytest.mark.parametrize("gain, damping, peak_db", [
+    (0.05, 0.01, 20 * np.log10(0.05 / 0.02)),
+    (0.7, 0.7, 20 * np.log10(0.7 / 1.4)),
+    (0.01, 0.7, 20 * np.log10(1 / abs(1 + 5j))),
+], ids=["pair_underdamped", "pair_damped", "pole_higher"])
+def test_closed_loop_peak(tmp_path, gain, damping, peak_db):
+    figures = run("loop_ringing.spice", tmp_path, ["cl_peak_db"],
+                  ring_gain=gain, ring_damping=damping, ring_hz="100meg")
+    assert figures["cl_peak_db"] == pytest.approx(peak_db, abs=0.2)
+
+
+# a step that fails
+
+def test_runaway_step_fails(tmp_path):
+    # the closed loop has a pole near +1e12 /s and leaves ngspice without a point after 0.19 us
+    with pytest.raises(ngspice.SimulationError, match="short of its window"):
+        run("loop_runaway.spice", tmp_path, ["settled"])
+
+
+def test_deck_without_a_transient_fails(tmp_path):
+    deck = tmp_path / "loop.sp"
+    shutil.copyfile(BENCH, deck)
+    subprocess.run(["patch", "-s", str(deck), str(FAULTS / "loop_no_transient.patch")], check=True)
+    cells = {"clqc": CASES / "loop_three_poles.spice"} | {name: BENCH.parent.parent / "cells" / f"{name}.spice"
+                                                         for name in ("clqc_pair", "clqc_cm")}
+    with pytest.raises(ngspice.SimulationError, match="short of its window"):
+        bench.run(deck, tmp_path / "run", ["settled"], cells=cells)

@@ -78,6 +78,7 @@ def test_parse_reads_measure_lines():
     "Error: no such vector v(nothere)",
     " .meas tran never when v(out)=2 failed!",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
+    "Warning from checkvalid: vector reached is not available or has zero length.",
 ])
 def test_parse_refuses(line):
     with pytest.raises(ngspice.SimulationError):

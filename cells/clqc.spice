@@ -31,7 +31,7 @@ xcm1 f2 out clqc_cm
 * taken out again by the matched sink mr. the mirror is kept small and cascoded because
 * the 10 pF loop needs its pole far above the crossing, and the cascodes hold both of its
 * devices at the same drain voltage so that no systematic current reaches v2.
-xcm2 b v3 cap_cmim w=13u l=13u
+xcm2 b v3 cap_cmim w=12.5u l=12.5u
 xmd b ibias vss vss sg13_hv_nmos w=16u l=8u ng=4
 xmg2 dgc vcn b vss sg13_hv_nmos w=16u l=1u ng=2
 xmpgc dgc vbp dgs vdd sg13_hv_pmos w=8u l=0.5u ng=1
@@ -41,12 +41,12 @@ xmpoc v2 vbp dgo vdd sg13_hv_pmos w=8u l=0.5u ng=1
 xmr v2 ibias vss vss sg13_hv_nmos w=16u l=8u ng=4
 
 * second stage, non-inverting: mn2 into the mirror mp2a, mp2b, with the sink mn3 at v3
-xmn2 a v2 vss vss sg13_hv_nmos w=3u l=1u ng=1
+xmn2 a v2 vss vss sg13_hv_nmos w=2u l=0.7u ng=1
 xmp2a a a vdd vdd sg13_hv_pmos w=4u l=1u ng=1
 xmp2b v3 a vdd vdd sg13_hv_pmos w=4u l=1u ng=1
 xmn3 v3 ibias vss vss sg13_hv_nmos w=6u l=8u ng=1
 
 * push-pull output; mnl is twenty fingers of mn2, so it carries twenty times mn3's current
 xmpl out v3 vdd vdd sg13_hv_pmos w=60u l=0.5u ng=6
-xmnl out v2 vss vss sg13_hv_nmos w=60u l=1u ng=20
+xmnl out v2 vss vss sg13_hv_nmos w=40u l=0.7u ng=20
 .ends clqc

@@ -24,7 +24,7 @@ output invert and the output stage works in class AB. mnl is twenty fingers of t
 finger, so its quiescent current is twenty times the current that mn3 sets.
 
 Cm1 (the cell clqc_cm, 9.2 pF) runs from the output to f2, the low-impedance source of mc2,
-which acts as the current buffer Gma1. Cm2 (a 13 um by 13 um cap_cmim, about 0.26 pF) runs from
+which acts as the current buffer Gma1. Cm2 (a 12.5 um by 12.5 um cap_cmim, about 0.24 pF) runs from
 v3 to the source of the common-gate device mg2, which is biased by the damping current of the
 sink md. The drain current of mg2 is mirrored into v2 by mpg and mpg2 with the cascodes mpgc
 and mpoc, so a rising v3 pulls v2 down and the local loop is negative (-Gma2). The sink mr,
@@ -205,8 +205,8 @@ width over all fingers.
      - matched return of the damping current
    * - mn2
      - nmos
-     - 3
-     - 1
+     - 2
+     - 0.7
      - 1
      - 0.78
      - second-stage input
@@ -229,17 +229,17 @@ width over all fingers.
      - 60
      - 0.5
      - 6
-     - 13.85
+     - 12.63
      - output, GmL
    * - mnl
      - nmos
-     - 60
-     - 1
+     - 40
+     - 0.7
      - 20
-     - 13.85
+     - 12.63
      - output, Gmf
 
-Cm1 is nine 26 um by 26 um cap_cmim units (clqc_cm), and Cm2 is one 13 um by 13 um unit. rb
+Cm1 is nine 26 um by 26 um cap_cmim units (clqc_cm), and Cm2 is one 12.5 um by 12.5 um unit. rb
 is one rppd strip of 500 um by 0.5 um, tied to vss at its body terminal.
 
 Current budget
@@ -276,10 +276,10 @@ path through v3 that drove the 10 pF inner loop.
      - 1.56
    * - output stage, quiescent
      - mpl
-     - 13.85
+     - 12.63
    * - total, the current fed to ibias included
      -
-     - 31.32
+     - 30.10
 
 At this point gm1 of one input device is 36.3 uS and the source transconductance of mc2
 (Gma1) is 76.7 uS, a ratio of 2.11. The pair was lengthened to 2 um (two units of 30 um each,
@@ -289,9 +289,9 @@ Measured rows
 -------------
 
 The rows below were measured on the schematic by ``signoff run signoff/clqc.toml --only spec``
-from runs/clqc_loop/run.sh, whose table is kept in runs/clqc_loop/table.md. Every binding row
-and every stretch row of the loop bench is met on the schematic. None is met after extraction,
-because the amplifier has no layout yet.
+from runs/clqc_loop/run.sh, whose table is kept in runs/clqc_loop/table.md. Every binding row,
+both rows of the project's own and every stretch row of the loop bench is met on the schematic.
+None is met after extraction, because the amplifier has no layout yet.
 
 .. list-table::
    :header-rows: 1
@@ -302,11 +302,11 @@ because the amplifier has no layout yet.
      - where
    * - dc_gain
      - at least 90 dB
-     - 139.8 dB
+     - 136.7 dB
      - ff, 125 C, 3.6 V, 10 pF, bias 15 % low
    * - gbw_1n
      - at least 0.4 MHz
-     - 0.431 MHz
+     - 0.426 MHz
      - ss, 125 C, 3.0 V, bias 15 % low
    * - pm_10p
      - at least 40 deg
@@ -314,36 +314,47 @@ because the amplifier has no layout yet.
      - fs, 125 C, 3.0 V, bias 15 % high
    * - pm_1n
      - at least 40 deg
-     - 55.7 deg
-     - ff, -40 C, 3.6 V, bias 15 % high
+     - 57.8 deg
+     - ff, -40 C, 3.6 V, bias 15 % low
    * - slew_1n
      - at least 0.15 V/us
-     - 0.319 V/us
-     - ss, -40 C, 3.0 V, bias 15 % low
+     - 0.341 V/us
+     - ss, -40 C, 3.6 V, bias 15 % low
    * - iq
      - at most 40 uA
-     - 36.53 uA
+     - 35.63 uA
      - ss, 125 C, 3.0 V, bias 15 % high
    * - offset
      - -8 to 8 mV, mean and 3 sigma
-     - -6.50 mV
+     - -6.49 mV
      - tt, 125 C, 3.6 V, 40 samples
+   * - settled (own)
+     - 1
+     - 1 at all 270 conditions
+     - 10 pF, 100 pF and 1 nF
+   * - cl_peak (own)
+     - at most 0 dB
+     - -1.92 dB
+     - ff, -40 C, 3.6 V, 100 pF, bias 15 % high
    * - pm_100p (stretch)
      - at least 40 deg
-     - 67.1 deg
-     - ff, -40 C, 3.6 V
+     - 98.6 deg
+     - ff, 125 C, 3.6 V
    * - gain_margin_10p (stretch)
      - at least 6 dB
-     - 6.06 dB
-     - ff, -40 C, 3.0 V, bias 15 % high
+     - 10.3 dB
+     - ss, -40 C, 3.0 V, bias 15 % high
    * - gain_margin_1n (stretch)
      - at least 6 dB
-     - 6.82 dB
-     - ff, -40 C, 3.0 V, bias 15 % high
+     - 9.3 dB
+     - ff, -40 C, 3.6 V, bias 15 % high
 
-At tt, 27 C, 3.3 V and nominal bias the quiescent current is 31.3 uA, the offset -0.22 mV and
-the slew rate 0.41 V/us, and the loop crosses 0 dB at 0.64 MHz with 102 deg at 10 pF and at
-0.71 MHz with 64 deg at 1 nF (runs/clqc_loop, nominal.txt).
+At tt, 27 C, 3.3 V and nominal bias the quiescent current is 30.1 uA, the offset -0.23 mV and
+the slew rate 0.44 V/us, and the loop crosses 0 dB at 0.64 MHz with 102 deg at 10 pF and at
+0.69 MHz with 66 deg at 1 nF (runs/clqc_loop, nominal.txt). Over the 290 loop runs of the
+sign-off run, the deviation at the end of the step's window is at most 0.0004 % of the step and
+the peak of its last quarter at most 0.004 %, far under the floor of 0.1 % (runs/clqc_loop,
+step.txt).
 
 Loop gain
 ---------
@@ -354,24 +365,32 @@ the load. The descriptions below are read from runs/clqc_loop, bode.txt, which h
 gain at the worst condition of each loop row.
 
 At 10 pF the crossing lies near gm1/Cm1, 0.54 to 0.96 MHz, and the phase rises towards
--46 deg above it, because the left-half-plane zero of Gma1 and Cm1 flattens the gain. Above
-2 MHz the gain stays flat near 20 log(gm1/Gma1), -6 to -9 dB, up to a lightly damped pair
-between 10 and 20 MHz. At ff, -40 C, 3.0 V with the bias high the gain rises to -5.3 dB near
-17 MHz, and the phase passes -180 deg with 6.1 dB to spare, the least gain margin at 10 pF.
-During sizing, a shorter second-stage mirror (mp2a, mp2b), a narrower mpl and more damping
-current each lowered that peak, and wider mn2 and mnl raised it.
+-45 deg above it, because the left-half-plane zero of Gma1 and Cm1 flattens the gain. Above
+2 MHz the gain stays flat near 20 log(gm1/Gma1), -7 to -9 dB, up to a lightly damped pair near
+38 MHz. At ss, -40 C, 3.0 V with the bias high the phase passes -180 deg with 10.3 dB to spare,
+the least gain margin at 10 pF. During sizing, a shorter second-stage mirror (mp2a, mp2b), a
+narrower mpl and more damping current each lowered the pair's peak, and wider mn2 and mnl
+raised it.
 
 At 1 nF the output pole lies far below the crossing, and the crossing is set by the outer loop
 and the non-dominant pair together. At ss, 125 C, 3.0 V with the bias low the gain crosses at
-0.431 MHz with 70 deg, and the phase falls through -180 deg near 1.2 MHz, 12 dB down. At ff,
--40 C, 3.6 V with the bias high the crossing moves to 1.11 MHz, just below the pair near
-1.6 MHz, so the margin falls to 55.7 deg and the gain margin to 6.9 dB. Cm2 trades these two
+0.426 MHz with 71 deg, and the phase falls through -180 deg near 1.3 MHz, 14 dB down. At ff,
+-40 C, 3.6 V the crossing moves up to 1.04 MHz, towards the pair near 1.7 MHz, and the margin
+falls to 57.8 deg (bias low) and the gain margin to 9.3 dB (bias high). Cm2 trades these two
 ends, since a larger Cm2 damps the pair at the fast end and lowers the crossing at the slow end.
 
-At 100 pF the first crossing is 0.91 MHz at ff, -40 C, 3.6 V, but the gain dips to -4.3 dB near
-2 MHz and rises to +0.1 dB near 3.7 MHz before it falls, so it crosses 0 dB twice more. The
-worst of the three margins is 67.1 deg. It is the loop's weakest point after the 10 pF peak,
-and the bench has no closed-loop check yet to tell how well damped it is.
+At 100 pF the gain crosses once, at 1.0 MHz at ff, -40 C, 3.6 V with the bias high, dips to
+-4.3 dB near 2.5 MHz and rises to -1.7 dB near 4 MHz before it falls. That hump is the Cm1 loop
+closing on the output pole, and it is the least damped pair of the closed loop. The closed-loop
+gain is -1.9 dB at five times the crossing and falls from there, the highest cl_peak_db of the
+table. The pair is damped by the conductance that the Cm2 path puts at v2 against the
+capacitance at v2, most of which is the gate of mnl. With mn2 at 3 um by 1 um and mnl at 60 um
+by 1 um the hump rose to +0.1 dB near 3.7 MHz, the gain crossed 0 dB three times, and the closed
+loop peaked at +1.8 dB, so cl_peak missed at 16 of its 270 conditions, all at 100 pF at ff and
+at sf, -40 C (runs/clqc_loop, before.txt). mn2 and mnl were shortened to 0.7 um at the same W/L, which cuts the gate area of
+mnl from 60 to 28 um2 and keeps v2 and the fold window where they were, and Cm2 was trimmed from
+13 um to 12.5 um to hold gbw_1n. With about 55 fF added at v2 for wiring the worst peak is
+-0.23 dB (runs/clqc_v2_load), so the layout must keep v2 short.
 
 Benches
 -------
@@ -400,7 +419,8 @@ point from a transient that has not settled.
    * - loop
      - benches/loop.sp
      - gain_db, gbw_mhz, pm_deg, gain_margin_db and peak_db of the loop gain of the unity-gain
-       buffer with the input at VDD/2
+       buffer with the input at VDD/2, cl_peak_db of its closed loop, and settled,
+       step_end_pct, step_late_pct and step_growth of a 10 mV closed-loop step
 
 The slew deck prints no figure when the output moved less than half the step.
 
@@ -420,25 +440,60 @@ prints gain_db alone, and the deck prints no gain_margin_db or peak_db where the
 crossing or maximum. The tests of tests/test_loop.py hold each figure against the loop gain
 of ideal test cells worked out in numpy.
 
+A margin is not proof of stability, because an inner loop such as the Cm1 loop can hold a pair
+that the probed outer loop does not show (findings S1 and C2 in "Design review"). The loop deck
+therefore also closes the loop twice. A third AC sweep drives the input with both probe sources
+at zero and reads vout/vin from five times the first crossing to 1 GHz at 2000 points a decade,
+fine enough to read a pair damped at 0.002 within 0.4 dB. cl_peak_db is the largest value of
+that sweep. A transient then steps the input by 10 mV at 200 ns and runs 4000 steps of 2 ns
+beyond it. That window of 8 us holds 20 time constants of the least crossing that the 1 nF rows
+allow (0.4 MHz). The deviation is the output less its own level just before the step and less
+the step, so the offset does not enter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - settled
+     - 0 where the deviation at the end of the window exceeds 1 % of the step, or where the
+       peak deviation of the last quarter exceeds 0.1 % of the step and 1.2 times the peak of
+       the quarter before, and 1 otherwise
+   * - step_end_pct
+     - deviation at the end of the window, in % of the step
+   * - step_late_pct
+     - peak deviation in the last quarter of the window, in % of the step
+   * - step_growth
+     - peak of the last quarter over the peak of the quarter before
+
+The floor keeps solver noise on a settled output from reading as growth (finding C1), and the
+quarter-to-quarter factor catches a slowly diverging loop (finding D3). A loop that grows by
+less than 1.2 times a quarter and ends under 1 % of the step passes. Where settled is 0 the
+deck prints pm_deg = -180 and gain_margin_db = -100, values that fail their rows, because a
+Bode margin says nothing about a loop that does not settle. The deck reads the last point of
+the raw transient before it resamples the output on the 2 ns grid, because the resampling
+fills the whole window even after an aborted run, and where the run stopped short it prints an
+error and no settled. Each comparison is written so that a vector that fails to evaluate
+leaves settled at 0.
+
 Open items
 ----------
 
-The bench reads margins only. A margin is not proof of stability, because the inner Cm1 loop
-can hold a pair that the probed outer loop does not show, and the closed-loop step and the
-closed-loop AC response that look for it are not built yet.
-
 The quiescent current has no mismatch in the iq row, yet it spreads with the mismatch of mn2
-and mnl. In the offset row's samples (runs/clqc_loop, iq_mismatch.txt) sigma reaches 2.0 uA at
-tt, -40 C and nominal bias. Scaled by the 15 % bias step, three sigma above the worst corner
-would pass 40 uA. Wider second-stage devices reduce the spread but raise the 10 pF peak near
-17 MHz, so the sizing step must weigh the two.
+and mnl. In the offset row's samples (runs/clqc_loop, iq_mismatch.txt) sigma reaches 3.0 uA at
+tt, -40 C, 3.0 V and nominal bias, and the highest of the 360 samples draws 39.9 uA. Three sigma
+above the worst corner would pass 40 uA. The spread rose from 2.0 uA when mn2 went from 3 um by
+1 um to 2 um by 0.7 um for the closed-loop peak, because the small gate of mn2 sets the current
+of mnl through their ratio of 1 to 20. mn2 cannot grow alone, and a larger mnl loads v2 and
+takes back the damping of the 100 pF pair, so the sizing step must weigh the two.
 
 The fold window is narrow at 125 C. With the resistor corner that the specification pairs with
-each device corner, the least margins are 59 mV for mc2 (fs, 3.6 V, bias high) and 9 mV for md
-(ff, 3.0 V, bias low). With every resistor corner against every device corner both fall to
-4 mV, and the 1 nF margin stays at 54.4 deg or more (runs/clqc_loop, headroom.txt). The damping
-mirror devices mpg and mpg2 sit up to 57 mV inside the triode region at 125 C. Both are at the
-same drain voltage, so their ratio holds.
+each device corner, the least margins are 60 mV for mc2 (fs, 3.6 V, bias high) and 9 mV for md
+(ff, 3.0 V, bias low). With every resistor corner against every device corner they fall to 2 mV
+for mc2 (ff with the wcs resistor) and 4 mV for md (ss with the bcs resistor), and the 1 nF
+margin stays at 58.2 deg or more (runs/clqc_loop, headroom.txt). The damping mirror devices mpg
+and mpg2 sit up to 57 mV inside the triode region at 125 C. Both are at the same drain voltage,
+so their ratio holds.
 
 The supply rejection through the cascode bias is lower than with the plain diode, and the
 input noise at 1 kHz is about twice the stretch row's figure (findings B3 and B5 in "Design

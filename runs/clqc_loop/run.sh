@@ -33,10 +33,27 @@ with open(here / "nominal.txt", "w") as out:
                             parameters={"cload": load})
         out.write(f"{deck} cload={load}: " + ", ".join(f"{name} {printed[name]:.4g}" for name in
                   ("iq_ua", "vos_mv", "rise_v_per_us", "fall_v_per_us", "avg_v_per_us", "gain_db",
-                   "gbw_mhz", "pm_deg", "gain_margin_db", "peak_db") if name in printed) + "\n")
+                   "gbw_mhz", "pm_deg", "gain_margin_db", "peak_db", "cl_peak_db", "settled", "step_end_pct")
+                  if name in printed) + "\n")
 
 # quiescent current of the offset row's mismatch samples
 (here / "iq_mismatch.txt").write_text(samples.summary(samples.collect("build/signoff/clqc/spec/dc", "iq_ua"), "ua"))
+
+# largest of each closed-loop step figure over every loop run of the sign-off run
+steps = []
+for log in sorted(Path("build/signoff/clqc/spec/loop").glob("*/run.log")):
+    text = log.read_text()
+    found = {name: re.findall(rf"^{name} = (\S+)\s*$", text, re.M) for name in ("step_end_pct", "step_late_pct", "step_growth")}
+    if any(len(lines) != 1 for lines in found.values()):
+        sys.exit(f"{log}: not one line of each step figure")
+    steps.append((log.parent.name, {name: float(lines[0]) for name, lines in found.items()}))
+if not steps:
+    sys.exit("no loop runs in build/signoff/clqc/spec/loop")
+with open(here / "step.txt", "w") as out:
+    out.write(f"# largest over the {len(steps)} loop runs of the sign-off run: figure value condition\n")
+    for name in ("step_end_pct", "step_late_pct", "step_growth"):
+        condition, figures = max(steps, key=lambda step: step[1][name])
+        out.write(f"{name} {figures[name]:.3g} {condition}\n")
 
 # saturation margin of every device, in a deck written from the cell's device list
 cell = Path("cells/clqc.spice").read_text()
@@ -101,18 +118,49 @@ with open(here / "first_cut.txt", "w") as out:
             out.write(f"{corner} {temperature} C 3.6 V ibias_tol=+0.15: v2 {printed['v2']:.3f}, "
                       f"f2 {printed['f2']:.3f}, sat_mc2 {printed['sat_mc2']:.3f}\n")
 
-# loop gain at the worst condition of each loop row, a tenth of the bench's points
+# the cell of commit 6e6ccab, before mn2 and mnl were shortened, over the 100 pF part of the
+# cl_peak grid
+before = work / "before"
+before.mkdir()
+shown = subprocess.run(["git", "show", "6e6ccab:cells/clqc.spice"], capture_output=True, text=True, check=True)
+(before / "clqc.spice").write_text(shown.stdout)
+
+def peak_before(corner, temperature, vdd, tolerance):
+    printed = bench.run("benches/loop.sp", work / f"before_{corner}_{temperature}_{vdd}_{tolerance}", ["cl_peak_db"],
+                        corner=corner, temperature=temperature,
+                        parameters={"vdd": vdd, "cload": "100p", "ibias_tol": tolerance},
+                        cells={"clqc": before / "clqc.spice"})
+    return printed["cl_peak_db"], f"{corner} {temperature} C {vdd} V 100p ibias_tol={tolerance:+.2f}"
+
+grid = [(corner, temperature, vdd, tolerance) for corner in bench.CORNERS for temperature in (-40, 27, 125)
+        for vdd in (3.0, 3.3, 3.6) for tolerance in (-0.15, 0.15)]
+with ThreadPoolExecutor(max(1, (os.cpu_count() or 2) - 1)) as pool:
+    peaks = list(pool.map(lambda arguments: peak_before(*arguments), grid))
+over = sorted((peak for peak in peaks if peak[0] > 0), reverse=True)
+with open(here / "before.txt", "w") as out:
+    out.write(f"# cells/clqc.spice of 6e6ccab at 100 pF: {len(over)} of {len(peaks)} conditions above 0 dB\n")
+    out.write("# cl_peak_db condition\n")
+    for value, where in over:
+        out.write(f"{value:.3f} {where}\n")
+
+# loop gain and closed loop at the worst condition of each loop row, a tenth of the bench's
+# points and a hundredth of the closed loop's
 values = list(csv.DictReader(open("build/signoff/clqc/spec/values.csv")))
 chosen = {}
-for row in ("gbw_1n", "pm_1n", "pm_10p", "gain_margin_10p", "gain_margin_1n", "pm_100p"):
+for row, pick in (("gbw_1n", min), ("pm_1n", min), ("pm_10p", min), ("gain_margin_10p", min),
+                  ("gain_margin_1n", min), ("pm_100p", min), ("cl_peak", max)):
     found = [line for line in values if line["row"] == row]
     if not found:
         sys.exit(f"no values of {row}")
-    worst = min(found, key=lambda line: float(line["value"]))
+    worst = pick(found, key=lambda line: float(line["value"]))
     chosen.setdefault(worst["where"], []).append(row)
 
-text = Path("benches/loop.sp").read_text().replace(
-    "\n.endc", "\nwrdata bode.txt loop_db loop_deg\n.endc")
+text = Path("benches/loop.sp").read_text()
+marker = "    set closedplot = $curplot\n"
+if marker not in text or "\n.endc" not in text:
+    sys.exit("benches/loop.sp has no closed-loop sweep or no .endc to add the dumps to")
+text = text.replace(marker, marker + "    wrdata closed.txt db(v(out))\n")
+text = text.replace("\n.endc", "\nwrdata bode.txt loop_db loop_deg\n.endc")
 (work / "loop.sp").write_text(text.replace("../cells", str(Path("cells").resolve())))
 with open(here / "bode.txt", "w") as out:
     for where, rows in chosen.items():
@@ -120,8 +168,8 @@ with open(here / "bode.txt", "w") as out:
         conditions = dict(pair.split("=") for pair in pairs)
         temperature = float(conditions.pop("temp"))
         folder = work / ("bode_" + where.replace(" ", "_"))
-        printed = bench.run(work / "loop.sp", folder, ["gain_db", "gbw_mhz", "pm_deg"], corner=corner,
-                            temperature=temperature, parameters=conditions)
+        printed = bench.run(work / "loop.sp", folder, ["gain_db", "gbw_mhz", "pm_deg", "cl_peak_db"],
+                            corner=corner, temperature=temperature, parameters=conditions)
         out.write(f"# {where}, worst of {', '.join(rows)}: "
                   + ", ".join(f"{name} {value:.4g}" for name, value in printed.items()) + "\n")
         out.write("# frequency_hz gain_db phase_deg\n")
@@ -129,5 +177,9 @@ with open(here / "bode.txt", "w") as out:
             frequency, gain, _, phase = line.split()[:4]
             if 1e3 <= float(frequency) <= 1e8:
                 out.write(f"{float(frequency):.4g} {float(gain):.2f} {float(phase):.1f}\n")
+        out.write("# frequency_hz closed_loop_db, from five times the first crossing\n")
+        for line in (folder / "closed.txt").read_text().splitlines()[::100]:
+            frequency, gain = line.split()[:2]
+            out.write(f"{float(frequency):.4g} {float(gain):.2f}\n")
         out.write("\n")
 PY

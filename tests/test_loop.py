@@ -452,7 +452,7 @@ def test_closed_loop_peak(tmp_path, gain, damping, peak_db):
 # a step that fails
 
 def test_runaway_step_fails(tmp_path):
-    # the closed loop has a pole near +1e12 /s and leaves ngspice without a point after 0.19 us
+    # the closed loop has a pole near +1e9 /s and leaves ngspice without a point after 0.19 us
     with pytest.raises(ngspice.SimulationError, match="short of its window"):
         run("loop_runaway.spice", tmp_path, ["settled"])
 

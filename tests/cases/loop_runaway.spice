@@ -1,4 +1,4 @@
-* test cell: the inputs swapped behind one pole, so the closed loop runs away after the step
+* test cell: the inputs swapped behind one pole, so the closed loop runs away from its operating point
 .subckt clqc vdd vss inp inn out ibias
 gswap vss n1 inn inp 1m
 rswap n1 vss 1meg

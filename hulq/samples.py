@@ -9,23 +9,28 @@ class SampleError(ValueError):
     pass
 
 
+def read(log, figure):
+    """one figure from a run log of a signoff run. signoff has judged the run already, so only
+    the figure's line is read, and it must be there once."""
+    found = re.findall(rf"^{re.escape(figure)} = (\S+)\s*$", Path(log).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise SampleError(f"{log}: {len(found)} lines of {figure}, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SampleError(f"{log}: {figure} = {found[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise SampleError(f"{log}: {figure} = {found[0]} is not finite")
+    return value
+
+
 def collect(folder, figure):
     """one figure from every mismatch sample's run log under a bench's folder of a signoff run,
-    grouped by condition. signoff has judged each run already, so only the figure's line is read."""
+    grouped by condition"""
     groups = {}
-    line = re.compile(rf"^{re.escape(figure)} = (\S+)\s*$", re.MULTILINE)
     for log in sorted(Path(folder).glob("*_sample_*/run.log")):
         condition = re.sub(r"_sample_\d+$", "", log.parent.name)
-        found = line.findall(log.read_text())
-        if len(found) != 1:
-            raise SampleError(f"{log}: {len(found)} lines of {figure}, not one")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise SampleError(f"{log}: {figure} = {found[0]} is not a number") from None
-        if not math.isfinite(value):
-            raise SampleError(f"{log}: {figure} = {found[0]} is not finite")
-        groups.setdefault(condition, []).append(value)
+        groups.setdefault(condition, []).append(read(log, figure))
     if not groups:
         raise SampleError(f"{folder}: no mismatch samples")
     for condition, values in groups.items():

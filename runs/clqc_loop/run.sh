@@ -42,11 +42,7 @@ with open(here / "nominal.txt", "w") as out:
 # largest of each closed-loop step figure over every loop run of the sign-off run
 steps = []
 for log in sorted(Path("build/signoff/clqc/spec/loop").glob("*/run.log")):
-    text = log.read_text()
-    found = {name: re.findall(rf"^{name} = (\S+)\s*$", text, re.M) for name in ("step_end_pct", "step_late_pct", "step_growth")}
-    if any(len(lines) != 1 for lines in found.values()):
-        sys.exit(f"{log}: not one line of each step figure")
-    steps.append((log.parent.name, {name: float(lines[0]) for name, lines in found.items()}))
+    steps.append((log.parent.name, {name: samples.read(log, name) for name in ("step_end_pct", "step_late_pct", "step_growth")}))
 if not steps:
     sys.exit("no loop runs in build/signoff/clqc/spec/loop")
 with open(here / "step.txt", "w") as out:

@@ -4,13 +4,21 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := clqc_pair clqc_cm
+DESIGN := designs/clqc.json
+SPEC := specs/clqc.toml
+TABLES := build/gmid/tables.json
 
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all cells test pytest signoff pending clean
+KIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice
+KIT_FILES := $(addprefix $(KIT)/,models/cornerMOShv.lib models/sg13g2_moshv_mod.lib \
+	models/sg13g2_moshv_parm.lib models/cornerRES.lib models/resistors_mod.lib osdi/psp103.osdi \
+	osdi/r3_cmc.osdi)
 
-all: cells
+.PHONY: all cells netlist tables test pytest signoff pending clean
+
+all: cells netlist tables
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -22,8 +30,20 @@ cells: $(VENV)/done
 	$(PYTHON) -m hulq cells --spec specs/cells.toml $(CELLS)
 	$(PYTHON) -m hulq.checks.centroid build/layout/clqc_pair/clqc_pair.tcl
 
+netlist: cells/clqc.spice
+
+cells/clqc.spice: $(DESIGN) hulq/templates/clqc.spice.j2 hulq/design.py | $(VENV)/done
+	$(PYTHON) -m hulq netlist $(DESIGN) --output $@
+
+# the gm/ID tables, swept again whenever the templates, the settings or the kit change
+tables: $(TABLES)
+
+$(TABLES): benches/gmid.sp.j2 benches/rppd.sp.j2 $(SPEC) hulq/gmid.py $(KIT_FILES) | $(VENV)/done
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	$(PYTHON) -m hulq gmid --spec $(SPEC) --build build/gmid
+
 # every stage runs, and the target fails afterwards if any of them failed
-test: cells
+test: cells netlist tables
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

@@ -5,8 +5,8 @@ CLQC is a three-stage buffer for capacitive loads of 10 pF to 1 nF, built from t
 devices sg13_hv_nmos and sg13_hv_pmos and the MIM capacitor cap_cmim for supplies of 3.0 to
 3.6 V and -40 to 125 C. It follows the cascode Miller compensation with local Q-factor control
 of "A Three-Stage Amplifier for Powering Big Capacitive Loads Using Buffered Asymmetric Dual
-Path with Cascode Miller Compensation" (section III). The schematic cells/clqc.spice is sized
-by hand and has no layout yet.
+Path with Cascode Miller Compensation" (section III). The schematic cells/clqc.spice is
+generated from the hand-sized first cut in designs/clqc.json and has no layout yet.
 
 Topology
 --------
@@ -284,6 +284,141 @@ path through v3 that drove the 10 pF inner loop.
 At this point gm1 of one input device is 36.3 uS and the source transconductance of mc2
 (Gma1) is 76.7 uS, a ratio of 2.11. The pair was lengthened to 2 um (two units of 30 um each,
 120 um2 of gate per device) and the cascodes widened to reach it.
+
+Design file
+-----------
+
+designs/clqc.json holds the sizes of the amplifier in um and its designed branch currents in uA.
+``python -m hulq netlist designs/clqc.json`` renders cells/clqc.spice from it through the
+template hulq/templates/clqc.spice.j2. The subcells clqc_pair and clqc_cm are not sized in the
+design file, which names specs/cells.toml instead, from which ``hulq cells`` writes them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - contents
+   * - cell
+     - clqc, which selects the template
+   * - kit
+     - ihp-sg13g2
+   * - cells
+     - the parameter file of the subcells
+   * - ibias_ua
+     - the reference current into ibias
+   * - currents_ua
+     - the designed currents at that reference: bias (mb1 and mb2), cascode_bias (mb3 and mb4),
+       tail (mt), sink (each of ms1 and ms2), damping (each of md and mr), second (each
+       second-stage branch) and output (the quiescent current of mpl and mnl)
+   * - devices
+     - model, w, l and ng of every MOS device, keyed by instance name without the x
+   * - resistors
+     - model, w and l of rb
+   * - capacitors
+     - model, w and l of Cm2 (cm2)
+
+The whole file is checked before anything is written, and an error names the file and the key.
+Every key must be given and no other, every number must be positive and finite, and every ng
+must be whole. The devices must be exactly those that the template instantiates, each of them
+sg13_hv_nmos or sg13_hv_pmos, with rb of rppd and Cm2 of cap_cmim. L must be at least 0.45 um
+for sg13_hv_nmos and 0.40 um for sg13_hv_pmos, and the finger width w/ng must lie between 0.3
+and 10 um. Each branch current must also lie within 1 % of what the W/L ratios of its mirror
+give from ibias_ua (mb1, mb3 and mt from mb2, the sinks and mn3 from mb0, mnl from mn2), so
+that a current changed without its devices, or the reverse, is refused. The netlist prints the
+currents in its comments.
+
+gm/ID tables
+------------
+
+The sizing tool reads its device data from tables swept in ngspice, never from an operating
+point of the netlist. ``python -m hulq gmid`` renders the template benches/gmid.sp.j2 into one
+deck for each device type, MOS corner, temperature and length, runs the decks on the two
+workers that specs/clqc.toml sets, each in its own folder with one thread, and stores the tables
+under build/gmid/. ``make`` sweeps them again whenever a template, the specification file,
+hulq/gmid.py or one of the kit's model files is newer than the manifest build/gmid/tables.json,
+which is written last, so that a failed or interrupted build leaves no tables that look
+complete. A deck that fails or writes a partial table stops the build with the deck's name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - values
+   * - device
+     - sg13_hv_nmos, sg13_hv_pmos
+   * - corner
+     - the MOS sections of the limits file's corners (tt, ss, ff, sf, fs)
+   * - temperature
+     - -40, 27 and 125 C
+   * - L
+     - 0.45, 0.7, 1, 2, 4 and 8 um (nmos), 0.4, 0.5, 1, 2, 3, 4 and 8 um (pmos)
+   * - finger width
+     - 2, 4, 6, 8 and 10 um (nmos), 4, 5, 8, 9 and 10 um (pmos)
+   * - VGS
+     - 0 to 2.0 V in 10 mV steps
+   * - VDS
+     - 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0, 1.65, 2.4, 3.0 and 3.6 V
+   * - VSB
+     - 0, 0.25, 0.5, 0.75, 1.0 and 1.5 V
+
+Voltages are magnitudes referred to the source, so a PMOS is swept in VSG, VSD and VBS. ID, gm,
+gmb and gds are kept per metre of width (A/m equals uA/um), with the saturation voltage that the
+model reports. Lengths and finger widths are looked up only as swept, because the kit's
+narrow-width effect moves the current density of a 2 um finger by up to 40 % from that of a
+10 um finger, and not monotonically below 3 um. Every finger width is swept both as one finger
+and as two, because the kit does not scale every capacitance with the finger count. The gate
+overlaps of sg13_hv_nmos carry a part per device besides the part per finger, the model reports
+its gate-bulk overlap for one finger only, and the drain junction follows the kit's drain area
+and perimeter, which differ between odd and even finger counts. The tables therefore hold Cgg,
+Cgd and Cgs as a part per metre of width and a part per device, and Cdb as its intrinsic part
+per metre of width with a junction capacitance per drain area and per drain perimeter, from
+which the capacitances of a device of any finger count follow. Cgg, Cgd and Cdb of one device of
+each type at 1, 3 and 20 fingers agree with an AC measurement in ngspice within 2 %
+(test_capacitances_match_an_ac_measurement). Nine rppd decks, one for each resistor section
+and temperature, give the resistance of strips of 0.5 and 1 um width at 20, 200 and 1000 um.
+
+The lookup hulq.gmid.Table answers at a given ID/W, VDS and VSB, or at a given VGS. Each swept
+slice of VDS and VSB is first resampled onto a common grid of log(ID/W) with 30 points a decade,
+so that VDS (in its logarithm) and VSB (through the three nearest points) are interpolated at a
+fixed current density, where VGS follows the threshold and gm/ID hardly moves. A point outside
+the swept range of any axis is refused with the range in the message, never extrapolated. In
+saturation an off-grid point agrees with ngspice within 1 % in ID and gm at 27 and 125 C. Below
+a VDS of 0.2 V the error of a lookup between grid points grows to several percent, which is
+enough to judge the edge of saturation.
+
+The 204 decks (195 MOS decks of 66 DC analyses each and nine rppd decks) took 343 s on two
+workers pinned to two cores (runs/gmid_tables, timing.txt), inside the 10 minutes that CI allows
+the tables, since it sweeps them from scratch.
+
+Bias solve
+----------
+
+``python -m hulq bias designs/clqc.json`` solves the operating point of the unity-gain buffer
+with the input at VDD/2 from the tables of a condition's corner and temperature. The reference
+current sets mb0, and every mirror output carries the current that its table gives at the
+mirror's gate voltage and its own drain and bulk voltages, so the ratio moves with the drain
+voltage as it does in the circuit. mn3 sets the current of mp2b, and mp2a, mn2 and the output
+stage follow from the shared gates. The input pair splits the tail so that the currents at v2
+balance, which gives the systematic offset. Every gate voltage of a device whose current is set
+comes from inverting its table, and the node voltages follow. The solve repeats until no node
+moves by more than 1 nV and fails where it does not settle within 400 passes, where a device is
+left with no current or where a point lies outside the tables. gm, gmb, gds and the device's
+capacitances are then read at the solved point.
+
+The report prints every device at tt, ss and ff (27 C, 3.3 V, nominal bias), then solves all 135
+conditions of the binding rows (five corners, three temperatures, three supplies and the bias
+nominal or 15 % low or high), prints the condition with the least headroom (VDS less the
+saturation voltage) and lists the least headroom of each device over all of them. A device
+whose headroom is under the saturation margin of specs/clqc.toml (50 mV) is named as near the
+edge.
+
+Against ngspice's operating point of cells/clqc.spice over all 135 conditions, the solved gate
+voltages of an input device, mc2 and mnl lie within 0.84 mV, the current of mnl within 0.61 %
+and the quiescent current within 0.30 % (runs/clqc_bias, worst.txt). The first cut's least
+headroom is that of the damping mirror mpg, 57 mV inside the triode region at ss, 125 C, 3.0 V
+with the bias high, then md with 9 mV at ff, 125 C, 3.0 V with the bias low, ms2 with 28 mV and
+ms1 with 37 mV at the same condition, and mc2 with 61 mV at fs, 125 C, 3.6 V with the bias high
+(runs/clqc_bias, bias.txt).
 
 Measured rows
 -------------

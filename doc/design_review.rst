@@ -67,8 +67,11 @@ then.
      - medium
      - The tool solves the bias at each corner by inverting that corner's table, then reads the
        small-signal values.
-     - Three devices' solved gate-source voltages within 10 mV of ngspice at tt, ss and ff
-       (step 3). Pending: hulq:sizing:symbolic_model, hulq:sizing:agreement.
+     - test_solved_gate_voltages in tests/test_bias.py holds the solved gate-source voltages of
+       an input device, mc2 and mnl within 10 mV of ngspice's operating point of cells/clqc.spice
+       at tt, ss and ff (27 C, 3.3 V). Over the 135 conditions of runs/clqc_bias the largest
+       difference is 0.84 mV. The prediction itself waits for the model (step 4). Pending:
+       hulq:sizing:symbolic_model, hulq:sizing:agreement.
    * - R6
      - Loop bench, 10 pF, ff, -40 C, 3.6 V, bias 15 % high. With Gma1 = gm1 the zero sat at the
        crossing, the gain flattened near 0.6 and crossed again at 36 MHz with -67 degrees.
@@ -218,7 +221,10 @@ elements in tests/cases, and each figure the tests hold is worked out in numpy o
        the same table.
      - medium
      - n from the 27 C table, UT at 125 C, and a second simulation at 125 C.
-     - The table tests of step 3, not built. Pending: hulq:sizing:gmid_tables.
+     - test_weak_inversion_gm_id_follows_the_temperature in tests/test_gmid.py, for both device
+       types, with the 27 C table put in place of the 125 C one as a case that must fail (about
+       33 % off), and test_current_and_gm_match_a_second_simulation at 27 C and at 125 C, each
+       with the temperature set in its own deck.
    * - D5
      - In the nodal model at 10 pF, a 0.3 dB difference of an inner peak moved the worst
        margin from 58.6 deg to 108.5 deg.

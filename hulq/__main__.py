@@ -1,8 +1,11 @@
 import argparse
 import sys
 
-from . import build, kit, magic, params
+from . import bias, build, design, gmid, kit, magic, params
 from .cells import GENERATORS
+
+FAILURES = (params.ParameterError, kit.KitError, magic.MagicError, design.DesignError,
+            gmid.GmidError, bias.BiasError)
 
 
 def main(argv=None):
@@ -14,12 +17,31 @@ def main(argv=None):
     cells.add_argument("--build", default="build")
     cells.add_argument("--schematics", default="cells")
     cells.add_argument("--no-layout", action="store_true", help="write Tcl and schematics only")
+    netlist = commands.add_parser("netlist", help="write the amplifier's netlist from its design file")
+    netlist.add_argument("design")
+    netlist.add_argument("--output", default="cells/clqc.spice")
+    tables = commands.add_parser("gmid", help="sweep the gm/ID tables in ngspice")
+    tables.add_argument("--spec", default="specs/clqc.toml")
+    tables.add_argument("--build", default="build/gmid")
+    solve = commands.add_parser("bias", help="solve the operating point from the gm/ID tables")
+    solve.add_argument("design")
+    solve.add_argument("--spec", default="specs/clqc.toml")
+    solve.add_argument("--tables", default="build/gmid")
     arguments = parser.parse_args(argv)
 
     try:
-        chosen = build.prepare(arguments.spec, arguments.names)
-        build.write(chosen, arguments.build, arguments.schematics, layout=not arguments.no_layout)
-    except (params.ParameterError, kit.KitError, magic.MagicError) as error:
+        if arguments.command == "netlist":
+            chosen = design.load(arguments.design)
+            bias.check_currents(chosen)
+            design.write(chosen, arguments.output)
+        elif arguments.command == "gmid":
+            gmid.build(gmid.settings(arguments.spec), arguments.build)
+        elif arguments.command == "bias":
+            print(bias.report(arguments.design, arguments.spec, arguments.tables), end="")
+        else:
+            chosen = build.prepare(arguments.spec, arguments.names)
+            build.write(chosen, arguments.build, arguments.schematics, layout=not arguments.no_layout)
+    except FAILURES as error:
         print(f"hulq: {error}", file=sys.stderr)
         return 1
     return 0

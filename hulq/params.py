@@ -17,7 +17,7 @@ class Number:
     integer: bool = False
 
     def take(self, cell, key, value):
-        name = f"{cell}.{key}"
+        name = f"{cell}.{key}" if cell else key
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise ParameterError(f"{name}: {value!r} is not a number")
         if not math.isfinite(value):

@@ -1,0 +1,23 @@
+# test case: the nmos lengths do not rise
+kit = "ihp-sg13g2"
+limits = "signoff/clqc.limits.toml"
+
+[gmid]
+workers = 1
+temperatures = [-40, 27, 125]
+vgs_step = 0.05
+vgs_max = 1.0
+vds = [0.5, 1.0]
+vsb = [0.0]
+
+[gmid.sg13_hv_nmos]
+lengths = [0.45, 1.0, 0.7]
+finger_widths = [4.0]
+
+[gmid.sg13_hv_pmos]
+lengths = [1.0]
+finger_widths = [4.0]
+
+[gmid.rppd]
+widths = [0.5]
+lengths = [20.0, 1000.0]

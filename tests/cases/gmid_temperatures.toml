@@ -1,0 +1,23 @@
+# test case: -40 C is left out, and the limits use it
+kit = "ihp-sg13g2"
+limits = "signoff/clqc.limits.toml"
+
+[gmid]
+workers = 1
+temperatures = [27, 125]
+vgs_step = 0.05
+vgs_max = 1.0
+vds = [0.5, 1.0]
+vsb = [0.0]
+
+[gmid.sg13_hv_nmos]
+lengths = [1.0]
+finger_widths = [4.0]
+
+[gmid.sg13_hv_pmos]
+lengths = [1.0]
+finger_widths = [4.0]
+
+[gmid.rppd]
+widths = [0.5]
+lengths = [20.0, 1000.0]

@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine, from the root of a clone:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: makes the Python environment in .venv and builds the layouts (build/gds/) and schematics (cells/) of the central cells |
+| `make` | the main job: makes the Python environment in .venv, builds the layouts (build/gds/) and schematics (cells/) of the central cells, renders the amplifier's netlist from its design file and sweeps the gm/ID tables (build/gmid/, about 6 minutes on two cores) |
 | `make test` | the same build, then the tests (pytest) and the sign-off run, and last the pending list |
 
 Both need `PDK_ROOT` to point at the folder that holds ihp-sg13g2. The Makefile sets
@@ -45,9 +45,12 @@ schematics are generated files and are committed.
 
 ## The amplifier
 
-cells/clqc.spice is the amplifier's schematic, written by hand, and instantiates clqc_pair and
-clqc_cm. It has no layout yet, so signoff measures its rows on the schematic. Its page is
-doc/clqc.rst.
+cells/clqc.spice is the amplifier's schematic and instantiates clqc_pair and clqc_cm. It is
+generated from the sizes and branch currents in designs/clqc.json by
+`python -m hulq netlist designs/clqc.json`, which checks the whole design file before it writes
+anything and renders the template hulq/templates/clqc.spice.j2. The netlist is committed, and the
+tests fail when it differs from what the design file gives. It has no layout yet, so signoff
+measures its rows on the schematic. Its page is doc/clqc.rst.
 
 | bench | deck | figures |
 |---|---|---|
@@ -59,15 +62,29 @@ The decks include the cells and the kit's typical sections, so each one also run
 benches/ with the kit's .spiceinit beside it. The tests run them through hulq.bench, which sets
 the corner, temperature and parameters and can put a test cell in place of the amplifier.
 
+## Sizing data
+
+The sizing tool reads its device data from gm/ID tables that ngspice sweeps from the template
+benches/gmid.sp.j2, for both device types at every MOS corner, at -40, 27 and 125 C and at the
+lengths and finger widths listed in specs/clqc.toml. `python -m hulq gmid` builds them under
+build/gmid/, and `make` builds them again when a template, the specification file or the kit
+changes. hulq.gmid looks them up at a current density or a gate voltage and refuses any point
+outside the swept range.
+
+`python -m hulq bias designs/clqc.json` solves the amplifier's operating point from those tables
+at every corner, temperature, supply and bias tolerance of the binding rows, without running the
+netlist, and names every device that comes within the saturation margin of specs/clqc.toml.
+doc/clqc.rst describes both.
+
 ## Repository
 
 | folder | contents |
 |---|---|
 | hulq/ | the Python package |
-| specs/ | design specification files |
-| designs/ | sized designs written by the tool |
+| specs/ | design specification files: cells.toml for the central cells, clqc.toml for the tables and the bias solve |
+| designs/ | design files; clqc.json holds the hand-sized first cut |
 | cells/ | generated netlists |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks, and the templates of the table sweeps |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | views/ | symbol, LEF and Verilog-A |
 | doc/ | datasheet, design review and design notes |

@@ -11,6 +11,14 @@ TABLES := build/gmid/tables.json
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
+# the kit's files are prerequisites of the tables, so a missing PDK_ROOT is named before make
+# looks for them
+ifeq ($(strip $(PDK_ROOT)),)
+ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),all)),)
+$(error PDK_ROOT is not set; it must point at the folder that holds $(PDK))
+endif
+endif
+
 KIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice
 KIT_FILES := $(addprefix $(KIT)/,models/cornerMOShv.lib models/sg13g2_moshv_mod.lib \
 	models/sg13g2_moshv_parm.lib models/cornerRES.lib models/resistors_mod.lib osdi/psp103.osdi \
@@ -39,7 +47,6 @@ cells/clqc.spice: $(DESIGN) hulq/templates/clqc.spice.j2 hulq/design.py | $(VENV
 tables: $(TABLES)
 
 $(TABLES): benches/gmid.sp.j2 benches/rppd.sp.j2 $(SPEC) hulq/gmid.py $(KIT_FILES) | $(VENV)/done
-	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	$(PYTHON) -m hulq gmid --spec $(SPEC) --build build/gmid
 
 # every stage runs, and the target fails afterwards if any of them failed

@@ -290,7 +290,7 @@ def solve(design, tables, condition, margin):
 
 def margin(spec_path):
     try:
-        spec = gmid.read_toml(spec_path, "specification file")
+        spec = gmid.read_toml(spec_path)
     except gmid.GmidError as error:
         raise BiasError(str(error)) from None
     value = spec.get("bias", {}).get("saturation_margin")
@@ -302,7 +302,7 @@ def margin(spec_path):
 
 def grid(settings, limits_path):
     """every corner, temperature, supply and bias tolerance that the binding rows name"""
-    limits = gmid.read_toml(limits_path, "limits file")
+    limits = gmid.read_toml(limits_path)
     supplies, tolerances = set(), {0.0}
     for row in limits.get("spec", []):
         if row.get("stretch"):
@@ -360,13 +360,10 @@ def worst(solutions):
 def report(design_path, spec_path, tables_folder):
     design = designs.load(design_path)
     settings = gmid.settings(spec_path)
-    limits_path = ROOT / gmid.read_toml(spec_path, "specification file")["limits"]
+    limits_path = ROOT / gmid.read_toml(spec_path)["limits"]
     tables = gmid.Tables(tables_folder, settings)
     edge = margin(spec_path)
     check_currents(design)
-
-    shown = [Condition(corner, 27, 3.3) for corner in ("tt", "ss", "ff")]
-    text = [table(solve(design, tables, condition, edge)) + "\n" for condition in shown]
 
     solutions, failed = [], []
     for condition in grid(settings, limits_path):
@@ -376,6 +373,11 @@ def report(design_path, spec_path, tables_folder):
             failed.append(f"{condition.label}: {error}")
     if failed:
         raise BiasError("no operating point at " + "; ".join(failed))
+
+    shown = {Condition(corner, 27, 3.3) for corner in ("tt", "ss", "ff")}
+    text = [table(solution) + "\n" for solution in solutions if solution.condition in shown]
+    if len(text) != len(shown):
+        raise BiasError("the conditions of the binding rows leave out tt, ss or ff at 27 C, 3.3 V")
     least = worst(solutions)
     name, room = least.least
     text.append(f"worst headroom over {len(solutions)} conditions: {name}, {room * 1e3:.0f} mV, "

@@ -3,7 +3,6 @@ import json
 import math
 import shutil
 import time
-import tomllib
 import zipfile
 from collections import OrderedDict
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -13,7 +12,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import kit, ngspice
+from . import kit, ngspice, params
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "gmid.sp.j2"
@@ -81,28 +80,21 @@ def _numbers(where, values, minimum=0.0, allow_equal=False):
     return tuple(float(value) for value in values)
 
 
-def read_toml(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise GmidError(f"{path}: no such {what}")
+def read_toml(path):
+    """a specification or limits file, which must name the kit"""
     try:
-        with path.open("rb") as stream:
-            return tomllib.load(stream)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise GmidError(f"{path}: cannot be read as TOML ({error})") from None
+        return params.read(path)
+    except params.ParameterError as error:
+        raise GmidError(str(error)) from None
 
 
 def settings(spec_path):
     """the sweep settings of a specification file, with the corners of its limits file"""
     spec_path = Path(spec_path)
-    spec = read_toml(spec_path, "specification file")
-    try:
-        kit.check_name(spec.get("kit"))
-    except kit.KitError as error:
-        raise GmidError(f"{spec_path}: {error}") from None
+    spec = read_toml(spec_path)
     if "limits" not in spec:
         raise GmidError(f"{spec_path}: no limits file is named")
-    limits = read_toml(ROOT / spec["limits"], "limits file")
+    limits = read_toml(ROOT / spec["limits"])
     table = spec.get("gmid")
     if not isinstance(table, dict):
         raise GmidError(f"{spec_path}: no [gmid] table")

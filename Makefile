@@ -21,7 +21,8 @@ endif
 
 KIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice
 KIT_FILES := $(addprefix $(KIT)/,models/cornerMOShv.lib models/sg13g2_moshv_mod.lib \
-	models/sg13g2_moshv_parm.lib models/cornerRES.lib models/resistors_mod.lib osdi/psp103.osdi \
+	models/sg13g2_moshv_parm.lib models/cornerRES.lib models/resistors_mod.lib models/cornerCAP.lib \
+	models/capacitors_mod.lib osdi/psp103.osdi \
 	osdi/r3_cmc.osdi)
 
 .PHONY: all cells netlist tables test pytest signoff pending clean
@@ -46,7 +47,7 @@ cells/clqc.spice: $(DESIGN) hulq/templates/clqc.spice.j2 hulq/design.py | $(VENV
 # the gm/ID tables, swept again whenever the templates, the settings or the kit change
 tables: $(TABLES)
 
-$(TABLES): benches/gmid.sp.j2 benches/rppd.sp.j2 $(SPEC) hulq/gmid.py $(KIT_FILES) | $(VENV)/done
+$(TABLES): benches/gmid.sp.j2 benches/rppd.sp.j2 benches/cmim.sp.j2 $(SPEC) hulq/gmid.py $(KIT_FILES) | $(VENV)/done
 	$(PYTHON) -m hulq gmid --spec $(SPEC) --build build/gmid
 
 # every stage runs, and the target fails afterwards if any of them failed

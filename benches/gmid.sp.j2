@@ -15,11 +15,12 @@ x{{ loop.index0 }}b d g 0 b {{ device }} w={{ "%g" % (2 * width) }}u l={{ length
 {% endfor %}
 
 {#- psp reports the gate capacitances without the overlaps, which are added back; its gate-bulk
-    overlap is given for one finger #}
+    overlap is given for one finger. the last column is the drain's transcapacitance, cdg less
+    cgd, by which the drain takes more charge from the gate than the gate from the drain #}
 {% macro columns(index) -%}
 {%- set one = "@n.x%da.n%s" % (index, device) -%}
 {%- set two = "@n.x%db.n%s" % (index, device) -%}
-{{ one }}[ids] {{ one }}[gm] {{ one }}[gmb] {{ one }}[gds] {{ one }}[vdss] {{ gate(one, 1) }} {{ one }}[cbd] {{ one }}[cjd] {{ gate(two, 2) }} {{ two }}[cjd]
+{{ one }}[ids] {{ one }}[gm] {{ one }}[gmb] {{ one }}[gds] {{ one }}[vdss] {{ gate(one, 1) }} {{ one }}[cbd] {{ one }}[cjd] {{ gate(two, 2) }} {{ two }}[cjd] {{ one }}[cdg]-{{ one }}[cgd]
 {%- endmacro %}
 {% macro gate(op, fingers) -%}
 {{ op }}[cgg]+{{ op }}[cgsol]+{{ op }}[cgdol]+{{ fingers }}*{{ op }}[lp_cgbov] {{ op }}[cgd]+{{ op }}[cgdol] {{ op }}[cgs]+{{ op }}[cgsol]
@@ -27,7 +28,7 @@ x{{ loop.index0 }}b d g 0 b {{ device }} w={{ "%g" % (2 * width) }}u l={{ length
 {% macro saved(index) -%}
 {% for suffix in ("a", "b") %}
 {%- set op = "@n.x%d%s.n%s" % (index, suffix, device) -%}
-{% for name in ["ids", "gm", "gmb", "gds", "vdss", "cgg", "cgsol", "cgdol", "lp_cgbov", "cgd", "cgs", "cbd", "cjd"] %} {{ op }}[{{ name }}]{% endfor %}
+{% for name in ["ids", "gm", "gmb", "gds", "vdss", "cgg", "cgsol", "cgdol", "lp_cgbov", "cgd", "cgs", "cbd", "cjd", "cdg"] %} {{ op }}[{{ name }}]{% endfor %}
 {% endfor %}
 {%- endmacro %}
 

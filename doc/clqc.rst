@@ -374,8 +374,16 @@ Cgd and Cgs as a part per metre of width and a part per device, and Cdb as its i
 per metre of width with a junction capacitance per drain area and per drain perimeter, from
 which the capacitances of a device of any finger count follow. Cgg, Cgd and Cdb of one device of
 each type at 1, 3 and 20 fingers agree with an AC measurement in ngspice within 2 %
-(test_capacitances_match_an_ac_measurement). Nine rppd decks, one for each resistor section
+(test_capacitances_match_an_ac_measurement). The tables also hold the drain's transcapacitance
+(ctrans, PSP's cdg less cgd) per metre of width, which agrees with the AC measurement within 10 %
+at the same finger counts in the same test. Nine rppd decks, one for each resistor section
 and temperature, give the resistance of strips of 0.5 and 1 um width at 20, 200 and 1000 um.
+Nine cap_cmim decks (benches/cmim.sp.j2), one for each capacitor section and temperature, give
+the capacitance of plates of 5, 12.5, 26 and 50 um in each direction, read from an AC current at
+1 MHz. The kit's MIM model is an area part plus a perimeter part, which is bilinear in width and
+length, so hulq.gmid interpolates between plates exactly and refuses a plate outside the swept
+range. The tables agree with 1.5 fF/um2 and 40 aF/um within 0.2 % at cap_typ, with the area part
+0.9 and 1.1 times that at cap_bcs and cap_wcs (test_capacitor_matches_the_plate).
 
 The lookup hulq.gmid.Table answers at a given ID/W, VDS and VSB, or at a given VGS. Each swept
 slice of VDS and VSB is first resampled onto a common grid of log(ID/W) with 30 points a decade,
@@ -388,7 +396,8 @@ enough to judge the edge of saturation.
 
 The 204 decks (195 MOS decks of 66 DC analyses each and nine rppd decks) took 343 s on two
 workers pinned to two cores (runs/gmid_tables, timing.txt), inside the 10 minutes that CI allows
-the tables, since it sweeps them from scratch.
+the tables, since it sweeps them from scratch. The nine cap_cmim decks were added later and each
+runs one AC point.
 
 Bias solve
 ----------
@@ -403,7 +412,10 @@ balance, which gives the systematic offset. Every gate voltage of a device whose
 comes from inverting its table, and the node voltages follow. The solve repeats until no node
 moves by more than 1 nV and fails where it does not settle within 400 passes, where a device is
 left with no current or where a point lies outside the tables. gm, gmb, gds and the device's
-capacitances are then read at the solved point.
+capacitances are then read at the solved point. The source junction (csb) takes the kit's source
+area and perimeter with the junction density read at the least swept VDS, where the drain
+junction sits at the source's own reverse bias. It agrees with ngspice's junction capacitance of
+mc2, mg2 and mb4 within 2 % at tt, 27 C and ss, 125 C (test_source_junctions).
 
 The report prints every device at tt, ss and ff (27 C, 3.3 V, nominal bias), then solves all 135
 conditions of the binding rows (five corners, three temperatures, three supplies and the bias
@@ -419,6 +431,223 @@ headroom is that of the damping mirror mpg, 57 mV inside the triode region at ss
 with the bias high, then md with 9 mV at ff, 125 C, 3.0 V with the bias low, ms2 with 28 mV and
 ms1 with 37 mV at the same condition, and mc2 with 61 mV at fs, 125 C, 3.6 V with the bias high
 (runs/clqc_bias, bias.txt).
+
+Small-signal model
+------------------
+
+hulq/model.py holds the loop gain of the unity-gain buffer as a nodal model in sympy. It starts
+from the reference paper's model (section III, the equivalent small-signal model) with the nodes
+v2, v3 and vout, the two current-buffer nodes (f2 below mc2 and b below mg2) and the elements
+Gm1, Gm2, GmL, Gmf, Gma1, Gma2, Cm1, Cm2, the output resistance Ro and capacitance Cp of each
+stage, the parasitic capacitance of each buffer node and CL. That model alone puts the phase
+margin 13 to 17 deg above ngspice's at every point of the agreement table (runs/clqc_model,
+parts.txt), because in the folded first stage the input current does not enter v2. The parts of
+the cell below were therefore added, each with its own parameters, in the order of the table.
+The effects are read from the same file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - model nodes
+     - parameters
+     - effect on the first cut
+   * - the fold
+     - f2, f1
+     - Gmc, Rof, Cpf
+     - Each input device carries half of Gm1. The inp half enters f2, where Cm1 also lands, and
+       shares the Gma1 buffer's pole with the Miller current. The phase margin falls by 10 to
+       16 deg.
+   * - the first-stage mirror
+     - m
+     - Gmm, Km, Rom, Cpm
+     - The inn half reaches v2 through mc1 and the mirror mp1a, mp1b, whose pole costs 1.4 to
+       2.6 deg.
+   * - the second-stage and damping mirrors
+     - a, dgc
+     - Gma, Ka, Roa, Cpa, Gmd, Ka2, Rod, Cpd
+     - Their poles lower the damping of the closed-loop pair near 20 to 40 MHz. Without the
+       two parts below, they raise the 10 pF closed-loop peak from about -11 dB to +0.6 to
+       +3.6 dB.
+   * - the cascode gate
+     - vcn, rb
+     - Roc, Cpc, Cg1, Cg2, Cg3, Cd2, Gg1, Gg2, Gg3, G4, Gb4, Rb, Cg4, Cpr
+     - vcn is biased by mb4 over rb and is a node of several hundred kilohm. The gate-source
+       capacitances of mc1, mc2 and mg2 and the gate-drain capacitance of mc2 couple the signal
+       onto it, and it modulates all three devices. It makes the loop-gain bump near 4 to 7 MHz
+       at 10 pF that sets peak_db.
+   * - the drain transcapacitances
+     - none
+     - Ctf, Ctl, Ct2, Cta, Ctm, Ctc1, Ctc2, Ctg, Ctd, Ctp
+     - A drain in saturation takes more charge from its gate than the gate takes from the
+       drain. This raises the 10 pF closed-loop peak by 0.6 to 1.5 dB, to within 0.1 dB of
+       ngspice's.
+
+Each parameter is summed from the devices at its node, read from the bias solve at the
+condition. A gate-drain capacitance whose far end is not a model node is counted at both of its
+ends as a capacitance to ground. Cm1 and Cm2 come from the cap_cmim tables of the condition's
+capacitor section and Rb from the rppd table. The transcapacitance of a device is its drain's
+charge taken from the gate less the gate's charge taken from the drain (PSP's cdg less cgd),
+which the gm/ID tables hold per metre of width (ctrans). The tail node, the cascode nodes of the
+damping mirror (dgs, dgo) and the bias nodes ibias and vbp are left out.
+
+The open-loop admittance matrix D and the matrix with inn tied to vout are built from one list
+of elements (ELEMENTS), and their determinants are expanded by cofactors, each minor built once
+and shared. N(s) is the closed loop's determinant less D(s), and T(s) = N(s)/D(s) is kept in
+that unexpanded form and lambdified once, with the shared minors computed once a call. The
+poles, the zeros of T and the poles of the closed loop are the generalized eigenvalues of the
+same nodal matrices, with s in units of 2 pi times 1 MHz.
+
+From T the model takes the figures as the loop bench takes them (benches/loop.sp), over the
+bench's sweep of 10 uHz to 1 GHz. It samples 2000 points a decade and places every 0 dB
+crossing and every crossing of -180 deg (plus any turn) exactly by root finding, with the phase
+unwrapped from the lowest frequency. The phase margin is the worst margin over every 0 dB
+crossing, taken a turn lower above 180 deg. The gain margin is the worst over the axis
+crossings, peak_db the largest local maximum of T above the first crossing, and cl_peak_db the
+largest closed-loop gain from five times the first crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - GBW, PM, GM, gain
+     - first crossing, worst phase margin, worst gain margin, DC loop gain
+   * - pole
+     - the open loop's dominant pole
+   * - zero
+     - the open loop's lowest left-half-plane zero
+   * - pair, Q
+     - the open loop's lowest complex pair and its Q
+   * - least, damping
+     - the least damped pair of the closed loop
+   * - cl
+     - the closed-loop peak above five times the crossing
+
+A closed-loop pole in the right half plane is reported as unstable whatever the margin (review
+case S1), and a closed-loop pair damped under the damping_floor of specs/clqc.toml (0.1) as
+underdamped. The floor of 0.3 that review case C2 first set rejected the first cut at every
+load, and the review of the sizing step (E2) lowered it to 0.1 and made the closed-loop gain the
+rule. ``python -m hulq predict designs/clqc.json`` prints the figures at 10 pF, 100 pF and 1 nF
+for each condition of the agreement table. The first cut's least damped closed-loop pair lies
+near 29 MHz damped at 0.146 at tt and 10 pF, at 0.14 to 0.15 over tt, ss and ff, and at 0.15 to
+0.27 at 100 pF and 1 nF (runs/clqc_model, predict.txt), close to the fit of E2 (0.13 at
+29.7 MHz).
+
+The model is checked against the same model built of ideal elements (hulq.model.spice) in
+ngspice with the loop bench's probe, within 1 % in GBW and 0.5 deg in phase margin at 10 pF and
+1 nF (test_ideal_elements), against the two-pole Miller result with Gma2, Gmf, the buffer-node
+capacitances and Cp2 at zero and a 5 nF load (test_two_pole_miller, within 2 %), against
+review case S1 (a right-half-plane pair with Gma2 = 0, none with 30 uS) and against a fit of
+the ideal model's closed-loop AC near its 100 pF pair (test_closed_loop_pair_against_a_fit,
+damping within 10 %). A negative, infinite, NaN, missing or unknown parameter is refused.
+
+Agreement
+---------
+
+The prediction at a condition is the model fed by that condition's bias solve, never by
+ngspice's operating point. tests/test_agreement.py compares it with the loop bench on
+cells/clqc.spice at 10 pF and 1 nF at three conditions. GBW must agree within 20 %, the phase
+margin within 5 deg and peak_db within 1 dB, and the crossings of the two loops are paired by
+frequency (within a factor of 1.5) and each pair's margins must agree within 5 deg. A crossing
+that only one of the loops has is named as a change in the set of crossings, since such a
+change can move the worst margin by far more than the figures that cause it (review case D5).
+The closed-loop peak is held within 1 dB as well, because the sizing rejects a trial by it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - load
+     - GBW model
+     - GBW ngspice
+     - PM model
+     - PM ngspice
+     - peak_db model
+     - peak_db ngspice
+     - cl_peak_db model
+     - cl_peak_db ngspice
+   * - tt, 27 C, 3.3 V, nominal bias
+     - 10 pF
+     - 0.648 MHz
+     - 0.637 MHz
+     - 101.9 deg
+     - 101.8 deg
+     - -8.42 dB
+     - -7.91 dB
+     - -9.62 dB
+     - -9.53 dB
+   * - tt, 27 C, 3.3 V, nominal bias
+     - 1 nF
+     - 0.703 MHz
+     - 0.693 MHz
+     - 67.2 deg
+     - 65.6 deg
+     - none
+     - none
+     - -27.92 dB
+     - -27.96 dB
+   * - ss, 125 C, 3.0 V, bias 15 % low
+     - 10 pF
+     - 0.395 MHz
+     - 0.390 MHz
+     - 101.7 deg
+     - 101.5 deg
+     - -9.54 dB
+     - -8.99 dB
+     - -9.49 dB
+     - -9.56 dB
+   * - ss, 125 C, 3.0 V, bias 15 % low
+     - 1 nF
+     - 0.427 MHz
+     - 0.426 MHz
+     - 72.7 deg
+     - 71.1 deg
+     - none
+     - none
+     - -25.25 dB
+     - -25.79 dB
+   * - ff, -40 C, 3.6 V, bias 15 % high
+     - 10 pF
+     - 0.987 MHz
+     - 0.970 MHz
+     - 102.2 deg
+     - 102.1 deg
+     - -7.20 dB
+     - -6.81 dB
+     - -8.97 dB
+     - -9.07 dB
+   * - ff, -40 C, 3.6 V, bias 15 % high
+     - 1 nF
+     - 1.067 MHz
+     - 1.042 MHz
+     - 60.1 deg
+     - 58.5 deg
+     - none
+     - none
+     - -30.29 dB
+     - -29.96 dB
+
+All twelve figures of GBW and phase margin agree, as do peak_db, the closed-loop peak and the
+single crossing of each loop at every point. The worst GBW error is +2.4 % (ff, 1 nF) and the
+worst phase-margin error +1.6 deg (ss, 1 nF). The table, the crossings and the figures of each
+part of the model are in runs/clqc_model (agreement.txt and parts.txt, made by run.sh). The same
+run compares 120 further points, the five corners at -40 and 125 C, 3.0 and 3.6 V, bias 15 % low
+and high and 10 pF, 100 pF and 1 nF, and none misses a bar of the table. The worst errors there
+are +2.7 % in GBW and +2.8 deg in phase margin, both at 1 nF, and the model's closed-loop peak
+lies up to 1.3 dB above ngspice's, on the safe side (spread.txt).
+
+Four variants of the first cut in tests/cases were run at tt, 27 C, 3.3 V and 10 pF
+(runs/clqc_model, variants.txt). With 0.75 uA of damping current the model finds a
+right-half-plane pair near 27 MHz and ngspice's step does not settle. With 4 uA the model and
+ngspice agree. With 1 uA, and with Cm2 widened to 18 um, the closed-loop peak agrees within
+0.5 dB, but the largest loop-gain peak above the crossing is the one near 30 MHz, which the model
+sets 1.4 and 1.6 dB under ngspice's. This is the listed miss hulq:miss:model_high_pair
+(test_variant_agreement, an expected failure). On the first cut the bump near 5 MHz is the
+larger peak, so the miss does not show in the table. One cause that is known and not modelled
+is that ngspice's AC drain current from the gate parts from the operating point's
+transcapacitance by a share that grows with the finger count (8 % at 20 nmos fingers in
+test_capacitances_match_an_ac_measurement), which the tables do not hold.
 
 Measured rows
 -------------

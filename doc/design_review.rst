@@ -36,8 +36,9 @@ then.
      - high
      - Cm2 near 0.5 pF, about 15 uA in the output stage, 30 uA nominal in all. The sizing model
        carries the full loop gain.
-     - The model's GBW at 1 nF against ngspice (step 4) and the gbw_1n row. Pending:
-       hulq:sizing:agreement, clqc:spec:gbw_1n.
+     - The model's GBW at 1 nF against the loop bench at tt, ss and ff (test_agreement in
+       tests/test_agreement.py, worst +2.9 %) and the gbw_1n row. Pending: clqc:spec:gbw_1n
+       until it is met after extraction.
    * - R3
      - 10 pF, gm1 = 24 uS, Gma2 = 15 uS. The first crossing showed 135 degrees while the loop
        gain rose to +14.7 dB near 10 MHz and crossed again, and the closed loop was unstable.
@@ -70,8 +71,8 @@ then.
      - test_solved_gate_voltages in tests/test_bias.py holds the solved gate-source voltages of
        an input device, mc2 and mnl within 10 mV of ngspice's operating point of cells/clqc.spice
        at tt, ss and ff (27 C, 3.3 V). Over the 135 conditions of runs/clqc_bias the largest
-       difference is 0.84 mV. The prediction itself waits for the model (step 4). Pending:
-       hulq:sizing:symbolic_model, hulq:sizing:agreement.
+       difference is 0.84 mV. The prediction from the solved values agrees with the loop bench
+       at the three conditions (test_agreement).
    * - R6
      - Loop bench, 10 pF, ff, -40 C, 3.6 V, bias 15 % high. With Gma1 = gm1 the zero sat at the
        crossing, the gain flattened near 0.6 and crossed again at 36 MHz with -67 degrees.
@@ -79,7 +80,8 @@ then.
      - Gma1 is held near three times gm1, and the current-buffer node capacitances are in the
        model.
      - pm_10p at ff, cold, bias high in the sizing loop (step 5) and the agreement test at 10 pF
-       (step 4). Pending: hulq:sizing:optuna, hulq:sizing:agreement, clqc:spec:pm_10p.
+       (test_agreement, with the margin at each crossing). Pending: hulq:sizing:optuna,
+       clqc:spec:pm_10p.
    * - R7
      - iref_spread at -40 C with wcs rppd and at 125 C with bcs rppd. A plain constant-gm core
        moves by -29 % and +44 %.
@@ -132,7 +134,9 @@ then.
        (test_review_case_s1 in tests/test_loop.py): with Gma2 = 0 the model has a
        right-half-plane pair in numpy and the bench prints settled = 0 and failing margins, and
        with Gma2 = 30 uS it prints settled = 1 and the margin worked out in numpy. The
-       gma2_damping fault (step 8) is not built. Pending: hulq:fault:gma2_damping.
+       sizing model reports the right-half-plane pair with Gma2 = 0 and none with 30 uS
+       (test_review_case_s1 in tests/test_model.py). The gma2_damping fault (step 8) is not
+       built. Pending: hulq:fault:gma2_damping.
 
 Review of the S1 change and of the work orders
 ----------------------------------------------
@@ -167,12 +171,14 @@ elements in tests/cases, and each figure the tests hold is worked out in numpy o
      - high
      - The loop bench prints cl_peak_db, the largest closed-loop gain above five times the first
        crossing, swept at 2000 points a decade so that a pair damped at 0.002 is read within
-       0.4 dB. The project row cl_peak holds it at 0 dB or less. The model's bound on the
-       damping ratio belongs to steps 4 and 5.
+       0.4 dB. The project row cl_peak holds it at 0 dB or less. The model reports a
+       closed-loop pair under its damping floor as underdamped, with the floor at 0.1 since E2.
      - test_closed_loop_peak in tests/test_loop.py: a pair damped at 0.01 reads +8.0 dB and
        one damped at 0.7 reads -6.0 dB, each within 0.2 dB of ring_gain / (2 damping), and a
        case where the one-pole tail at five times the crossing is the highest pins the band's
-       lower edge. The row is measured at 270 conditions. Pending: hulq:sizing:symbolic_model.
+       lower edge. The row is measured at 270 conditions. The model's closed-loop pairs
+       (test_closed_loop_pair_against_a_fit and test_damping_floor in tests/test_model.py). The
+       sizing's bound belongs to step 5. Pending: hulq:sizing:optuna.
    * - C3
      - With pm_100p and both gain-margin rows stretch rows, an unsettled step at 100 pF gated
        nothing, although the whole load range is binding.
@@ -194,8 +200,7 @@ elements in tests/cases, and each figure the tests hold is worked out in numpy o
      - high
      - Gma1 is held at two to three times gm1 by a longer pair and more cascode current. The
        first cut has a ratio of 2.11.
-     - The loop rows at 10 pF at every corner. The agreement at 10 pF (step 4) is not built.
-       Pending: hulq:sizing:agreement.
+     - The loop rows at 10 pF at every corner and the agreement at 10 pF (test_agreement).
    * - D2
      - settled and cl_peak run only at each corner's own temperature and supply with the
        nominal bias, while C2 was found with the bias high.
@@ -231,7 +236,9 @@ elements in tests/cases, and each figure the tests hold is worked out in numpy o
      - medium
      - The agreement test also compares peak_db and the margin at each crossing matched by
        frequency.
-     - The agreement test of step 4, not built. Pending: hulq:sizing:agreement.
+     - test_agreement compares peak_db within 1 dB and pairs the crossings by frequency, and
+       test_changed_crossings_are_named and test_margin_at_each_crossing in
+       tests/test_agreement.py show both kinds of miss named.
 
 Review of the cascode bias and the margin measure
 -------------------------------------------------
@@ -309,3 +316,81 @@ against the netlist with NMOS unit 2 um by 8 um and rb 540 um long, before the f
      - No fault. The bias chain has no self-biased loop and found no second operating point.
        Under mismatch pm_deg stayed between 55.0 and 68.1 deg. rb adds under 1 nV/rtHz at 1 kHz.
      - No test applies. The reviewer's decks were not kept.
+
+Review of the small-signal model
+--------------------------------
+
+The paper's model put the phase margin 13 to 17 deg above ngspice's, so the sizing model was
+extended beyond the plan's nodes with the fold of the first stage, its mirror and the common
+gate of the cascodes (vcn). A review that saw only the requirements of the model and this change
+worked the cases below with short ngspice runs and a linearization of every device from the
+bias solve. The findings were taken before the fixes, on the model with eight nodes, and the
+figures after the fixes are from runs/clqc_model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - The first cut with md and mr at 6 um, one finger (0.75 uA of damping current), tt, 27 C,
+       3.3 V, 10 pF. The model read one crossing at 101.9 deg, no right-half-plane pole, its
+       least damped pair at 0.37 and cl_peak -10.7 dB, while ngspice printed settled = 0,
+       peak_db +6.06 dB and cl_peak +8.60 dB. The model took the second-stage mirror (node a)
+       and the damping mirror (node dgc) as ideal gains, and put the first cut's 30 MHz pair at
+       0.56 against about 0.15.
+     - high
+     - Nodes a and dgc with their diodes, ratios and capacitances. The diode mb4 and rb were
+       made a node of their own as well, and the drain transcapacitance (cdg less cgd) was
+       added to the gm/ID tables and to ten devices of the model. The model now finds a
+       right-half-plane pair in that variant and puts the first cut's pair at 0.146 near 29 MHz.
+     - test_low_damping_is_rejected (the variant from tests/cases is rejected, and ngspice's
+       closed loop peaks above 0 dB) and test_least_damped_pair_of_the_first_cut (25 to 40 MHz,
+       0.10 to 0.20).
+   * - F2
+     - The agreement test ran only on the first cut, whose 10 pF margin is near 100 deg, and
+       did not compare the closed-loop peak by which the sizing rejects a trial. With Cm2 at
+       18 um, or with 1 uA of damping current, peak_db missed its bar.
+     - medium
+     - The closed-loop peak is compared within 1 dB at every point of the table
+       (test_closed_loop_peak), and four variants of the first cut are run (runs/clqc_model,
+       variants.txt). With the fixes of F1 the closed-loop peak of every variant agrees within
+       0.8 dB, and peak_db still misses by 1.4 and 1.6 dB for the two variants whose largest
+       peak is the one near 30 MHz.
+     - test_closed_loop_peak, and test_variant_agreement as an expected failure. Pending:
+       hulq:miss:model_high_pair.
+   * - F3
+     - With 4 uA of damping current (md and mr at 32 um, eight fingers), tt, 27 C, 3.3 V, the
+       bias solve did not settle in 400 passes, because mpg2 left saturation and dgo swung
+       between two values, while ngspice's operating point was found at once.
+     - medium
+     - dgo takes half of each step. The variant settles in 26 passes.
+     - test_large_damping_current_settles, with dgo and v2 within 10 mV of ngspice's operating
+       point at tt, ss and ff.
+   * - F4
+     - Cpm counted the gate-drain capacitance of the diode mp1a, whose gate and drain are one
+       node, and Cpc left out the drain junction of mb4. Each is under 1 % of its node.
+     - low
+     - Both corrected.
+     - No test applies.
+   * - F5
+     - At 100 pF, ff, -40 C, 3.6 V, bias 15 % high, the model read cl_peak 1.0 to 1.4 dB above
+       ngspice's.
+     - low
+     - Checked again after F1. Over 120 points the model reads the closed-loop peak at most
+       1.3 dB above ngspice's at 100 pF and 1.2 dB at 10 pF, on the safe side.
+     - runs/clqc_model, spread.txt. The sizing corrects a model error in its rounds.
+   * - checked
+     - The stamps and signs of every node against the model built of ideal elements in the
+       loop bench. The roots of the expanded polynomials against the generalized eigenvalues of
+       the nodal matrices, which the model now uses. The first cut at 270 conditions, with
+       errors of at most 3.2 % in GBW, 2.8 deg in phase margin and 0.66 dB in peak_db. The S1
+       case with no damping branch at nine conditions. The grid density for a pair damped at
+       0.04. The cap_cmim table's interpolation.
+     - none
+     - No fault.
+     - test_ideal_elements and test_review_case_s1. The reviewer's scripts were not kept.

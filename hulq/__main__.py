@@ -1,11 +1,11 @@
 import argparse
 import sys
 
-from . import bias, build, design, gmid, kit, magic, params
+from . import bias, build, design, gmid, kit, magic, model, params
 from .cells import GENERATORS
 
 FAILURES = (params.ParameterError, kit.KitError, magic.MagicError, design.DesignError,
-            gmid.GmidError, bias.BiasError)
+            gmid.GmidError, bias.BiasError, model.ModelError)
 
 
 def main(argv=None):
@@ -27,6 +27,10 @@ def main(argv=None):
     solve.add_argument("design")
     solve.add_argument("--spec", default="specs/clqc.toml")
     solve.add_argument("--tables", default="build/gmid")
+    predict = commands.add_parser("predict", help="the small-signal model at the agreement table's conditions")
+    predict.add_argument("design")
+    predict.add_argument("--spec", default="specs/clqc.toml")
+    predict.add_argument("--tables", default="build/gmid")
     arguments = parser.parse_args(argv)
 
     try:
@@ -38,6 +42,8 @@ def main(argv=None):
             gmid.build(gmid.settings(arguments.spec), arguments.build)
         elif arguments.command == "bias":
             print(bias.report(arguments.design, arguments.spec, arguments.tables), end="")
+        elif arguments.command == "predict":
+            print(model.prediction_report(arguments.design, arguments.spec, arguments.tables), end="")
         else:
             chosen = build.prepare(arguments.spec, arguments.names)
             build.write(chosen, arguments.build, arguments.schematics, layout=not arguments.no_layout)

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PAIR = ("pair_a", "pair_b")
 SWEEPS = 400
 SETTLED = 1e-9
+RELAX = 0.5
 
 
 class BiasError(RuntimeError):
@@ -227,7 +228,10 @@ def solve(design, tables, condition, margin):
         v["dgc"] = vdd - vsg_mirror
         v["dgs"] = v["vbp"] + d["mpgc"].vgs(i["md"], v["dgs"] - v["dgc"], vdd - v["dgs"])
         i["mpg2"] = i["mpoc"] = d["mpg2"].current(vsg_mirror, vdd - v["dgo"])
-        v["dgo"] = v["vbp"] + d["mpoc"].vgs(i["mpoc"], v["dgo"] - v["v2"], vdd - v["dgo"])
+        # mpg2 leaves saturation at a large damping current, and there a full step of dgo
+        # swings between two values for ever, so it takes half a step
+        target = v["vbp"] + d["mpoc"].vgs(i["mpoc"], v["dgo"] - v["v2"], vdd - v["dgo"])
+        v["dgo"] += RELAX * (target - v["dgo"])
 
         split = i.get("split", 0.0)
         i["pair_a"] = i["mt"] / 2 + split
@@ -276,6 +280,12 @@ def solve(design, tables, condition, margin):
         for quantity in ("gm", "gmb", "gds"):
             entry[quantity] = point[quantity] * width
         entry.update(gmid.capacitances(point, sizes[name].finger * 1e-6, sizes[name].ng))
+
+        # the source junction, with the drain junction's density at the least swept VDS, where
+        # the drain sits at the source's own reverse bias
+        junction = devices[name].table.at_vgs(vgs, min(tables.record["vds"]), vsb)
+        area, perimeter = gmid.source(sizes[name].finger * 1e-6, sizes[name].ng)
+        entry["csb"] = junction["cj_area"] * area + junction["cj_perimeter"] * perimeter
         result[name] = entry
 
     supplied = ("mb2", "mb3", "mt", "mp1a", "mp1b", "mpg", "mpg2", "mp2a", "mp2b", "mpl")

@@ -17,23 +17,29 @@ from . import kit, ngspice, params
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "gmid.sp.j2"
 RESISTOR_TEMPLATE = ROOT / "benches" / "rppd.sp.j2"
+CAPACITOR_TEMPLATE = ROOT / "benches" / "cmim.sp.j2"
 # a sweep writes RAW for each finger width, from its one-finger and two-finger instances; the
 # tables keep QUANTITIES: the first four per metre of width, then vdsat, then the capacitances as a
-# part per metre of width and a part per device (the gate ends) or per drain area and perimeter
+# part per metre of width and a part per device (the gate ends) or per drain area and perimeter,
+# and last the drain's transcapacitance (cdg less cgd) per metre of width
 RAW = ("id", "gm", "gmb", "gds", "vdsat", "cgg1", "cgd1", "cgs1", "cbd1", "cjd1", "cgg2", "cgd2",
-       "cgs2", "cjd2")
+       "cgs2", "cjd2", "ctrans1")
 QUANTITIES = ("id", "gm", "gmb", "gds", "vdsat", "cgg", "cgd", "cgs", "cdb", "cgg_end", "cgd_end",
-              "cgs_end", "cj_area", "cj_perimeter")
+              "cgs_end", "cj_area", "cj_perimeter", "ctrans")
 GATE = ("cgg", "cgd", "cgs")
 SIGNS = {"sg13_hv_nmos": 1, "sg13_hv_pmos": -1}
 RESISTOR = "rppd"
+CAPACITOR = "cap_cmim"
 RATIOS = ("gm", "gmb", "gds")
 # the diffusion lengths and least finger width of the kit's mos subcircuits, in m
 DIFFUSION = {"z1": 0.34e-6, "z2": 0.38e-6, "wmin": 0.15e-6}
 LOG_STEP = math.log(10) / 30
+# the frequency at which each cap_cmim plate is measured, Hz
+MEASURE_HZ = 1e6
 CACHED = 64
 KIT_FILES = ("models/cornerMOShv.lib", "models/sg13g2_moshv_mod.lib", "models/sg13g2_moshv_parm.lib",
-             "models/cornerRES.lib", "models/resistors_mod.lib", "osdi/psp103.osdi", "osdi/r3_cmc.osdi")
+             "models/cornerRES.lib", "models/resistors_mod.lib", "models/cornerCAP.lib",
+             "models/capacitors_mod.lib", "osdi/psp103.osdi", "osdi/r3_cmc.osdi")
 
 
 class GmidError(RuntimeError):
@@ -52,6 +58,7 @@ class Settings:
     vsb: tuple
     devices: dict
     resistor: dict
+    capacitor: dict
     workers: int
 
     @property
@@ -64,7 +71,8 @@ class Settings:
                 "vsb": list(self.vsb),
                 "devices": {name: {key: list(values) for key, values in lists.items()}
                             for name, lists in self.devices.items()},
-                "resistor": {key: list(values) for key, values in self.resistor.items()}}
+                "resistor": {key: list(values) for key, values in self.resistor.items()},
+                "capacitor": {key: list(values) for key, values in self.capacitor.items()}}
 
 
 def _numbers(where, values, minimum=0.0, allow_equal=False):
@@ -104,12 +112,14 @@ def settings(spec_path):
         process = corner.get("process")
         if process not in ("tt", "ss", "ff", "sf", "fs"):
             raise GmidError(f"{spec['limits']}: corner {corner.get('name')!r} has no MOS process")
-        corners[corner["name"]] = {"mos": f"mos_{process}", "res": f"res_{corner.get('res', 'typ')}"}
+        corners[corner["name"]] = {"mos": f"mos_{process}", "res": f"res_{corner.get('res', 'typ')}",
+                                   "cap": f"cap_{corner.get('cap', 'typ')}"}
     if not corners:
         raise GmidError(f"{spec['limits']}: no corners")
 
     where = f"{spec_path}: gmid"
-    expected = {"workers", "temperatures", "vgs_step", "vgs_max", "vds", "vsb", RESISTOR, *SIGNS}
+    expected = {"workers", "temperatures", "vgs_step", "vgs_max", "vds", "vsb", RESISTOR, CAPACITOR,
+                *SIGNS}
     unknown = sorted(set(table) - expected)
     missing = sorted(expected - set(table))
     if unknown or missing:
@@ -144,11 +154,17 @@ def settings(spec_path):
     resistor = {key: _numbers(f"{where}.{RESISTOR}.{key}", resistor[key]) for key in resistor}
     if len(resistor["lengths"]) < 2:
         raise GmidError(f"{where}.{RESISTOR}.lengths: two or more are needed for the fit")
+    capacitor = table[CAPACITOR]
+    if not isinstance(capacitor, dict) or set(capacitor) != {"widths", "lengths"}:
+        raise GmidError(f"{where}.{CAPACITOR}: needs exactly widths and lengths")
+    capacitor = {key: _numbers(f"{where}.{CAPACITOR}.{key}", capacitor[key]) for key in capacitor}
+    if min(len(values) for values in capacitor.values()) < 2:
+        raise GmidError(f"{where}.{CAPACITOR}: two or more widths and lengths are needed")
 
     return Settings(corners=corners, temperatures=temperatures, vgs_step=vgs_step, vgs_max=vgs_max,
                     vds=_numbers(f"{where}.vds", table["vds"]),
                     vsb=_numbers(f"{where}.vsb", table["vsb"], allow_equal=True),
-                    devices=devices, resistor=resistor, workers=workers)
+                    devices=devices, resistor=resistor, capacitor=capacitor, workers=workers)
 
 
 def vgs_grid(step, maximum):
@@ -168,8 +184,8 @@ class Deck:
     @property
     def name(self):
         temperature = f"m{-self.temperature:g}" if self.temperature < 0 else f"{self.temperature:g}"
-        if self.device == RESISTOR:
-            return f"{RESISTOR}_{self.corner}_{temperature}"
+        if self.device in (RESISTOR, CAPACITOR):
+            return f"{self.device}_{self.corner}_{temperature}"
         return f"{self.device}_{self.corner}_{temperature}_l{self.length:g}"
 
 
@@ -182,6 +198,10 @@ def resistor_sections(record):
     return sorted({value["res"].removeprefix("res_") for value in record["corners"].values()})
 
 
+def capacitor_sections(record):
+    return sorted({value["cap"].removeprefix("cap_") for value in record["corners"].values()})
+
+
 def decks(settings):
     chosen = []
     for device, lists in settings.devices.items():
@@ -192,6 +212,9 @@ def decks(settings):
     for section in resistor_sections(settings.record()):
         for temperature in settings.temperatures:
             chosen.append(Deck(RESISTOR, section, temperature))
+    for section in capacitor_sections(settings.record()):
+        for temperature in settings.temperatures:
+            chosen.append(Deck(CAPACITOR, section, temperature))
     return chosen
 
 
@@ -206,6 +229,11 @@ def render(deck, settings, output="sweep.txt"):
         template = _environment().get_template(RESISTOR_TEMPLATE.name)
         return template.render(section=f"res_{deck.corner}", temperature=f"{deck.temperature:g}",
                                widths=settings.resistor["widths"], lengths=settings.resistor["lengths"])
+    if deck.device == CAPACITOR:
+        template = _environment().get_template(CAPACITOR_TEMPLATE.name)
+        return template.render(section=f"cap_{deck.corner}", temperature=f"{deck.temperature:g}",
+                               widths=settings.capacitor["widths"], lengths=settings.capacitor["lengths"],
+                               frequency=f"{MEASURE_HZ:g}")
     template = _environment().get_template(TEMPLATE.name)
     return template.render(device=deck.device, section=f"mos_{deck.corner}",
                            temperature=f"{deck.temperature:g}", length=f"{deck.length:g}",
@@ -216,7 +244,7 @@ def render(deck, settings, output="sweep.txt"):
 
 def sweeps(deck, settings):
     """dc analyses in one deck"""
-    if deck.device == RESISTOR:
+    if deck.device in (RESISTOR, CAPACITOR):
         return 1
     return len(settings.vds) * len(settings.vsb)
 
@@ -269,6 +297,7 @@ def reduce(raw, width):
         values[name] = (raw[f"{name}2"] - raw[f"{name}1"]) / width
         values[f"{name}_end"] = 2 * raw[f"{name}1"] - raw[f"{name}2"]
     values["cdb"] = raw["cbd1"] / width
+    values["ctrans"] = raw["ctrans1"] / width
     (area1, perimeter1), (area2, perimeter2) = drain(width, 1), drain(width, 2)
     determinant = area1 * perimeter2 - area2 * perimeter1
     values["cj_area"] = (raw["cjd1"] * perimeter2 - raw["cjd2"] * perimeter1) / determinant
@@ -286,18 +315,42 @@ def drain(finger, fingers):
     return finger * inner / 2 * fingers, (finger + inner) * fingers
 
 
+def source(finger, fingers):
+    """source area (m2) and perimeter (m) as the kit's sg13_hv_nmos and sg13_hv_pmos set them"""
+    if fingers % 2:
+        return drain(finger, fingers)
+    finger = max(finger, DIFFUSION["wmin"])
+    end, inner = DIFFUSION["z1"], DIFFUSION["z2"]
+    pairs = max(0, (fingers - 2) / 2)
+    return finger * (2 * end + pairs * inner), 2 * (finger * (2 + pairs) + 2 * end + pairs * inner)
+
+
 def capacitances(point, finger, fingers):
     """the capacitances in F of a device of the given finger width (m) and finger count"""
     width = finger * fingers
     result = {name: point[name] * width + point[f"{name}_end"] for name in GATE}
     area, perimeter = drain(finger, fingers)
     result["cdb"] = point["cdb"] * width + point["cj_area"] * area + point["cj_perimeter"] * perimeter
+    result["ctrans"] = point["ctrans"] * width
     return result
 
 
 def resistor_figures(settings):
     widths, lengths = settings.resistor["widths"], settings.resistor["lengths"]
     return [[f"r{row}_{column}" for column in range(len(lengths))] for row in range(len(widths))]
+
+
+def capacitor_figures(settings):
+    widths, lengths = settings.capacitor["widths"], settings.capacitor["lengths"]
+    return [[f"c{row}_{column}" for column in range(len(lengths))] for row in range(len(widths))]
+
+
+def capacitances_of(printed, deck, settings):
+    """the printed capacitance of each swept plate as (width, length), in F"""
+    capacitance = np.array([[printed[name] for name in row] for row in capacitor_figures(settings)])
+    if np.any(capacitance <= 0):
+        raise GmidError(f"{deck.name}: a capacitance is not positive")
+    return capacitance
 
 
 def resistances(printed, deck, settings):
@@ -316,7 +369,7 @@ def _table_path(folder, deck):
 
 def fingerprint(settings):
     digest = hashlib.sha256()
-    for path in (TEMPLATE, RESISTOR_TEMPLATE):
+    for path in (TEMPLATE, RESISTOR_TEMPLATE, CAPACITOR_TEMPLATE):
         digest.update(path.read_bytes())
     for name in KIT_FILES:
         path = kit.root() / "libs.tech" / "ngspice" / name
@@ -336,6 +389,8 @@ def run_deck(deck, settings, folder):
     figures = ["sweeps"]
     if deck.device == RESISTOR:
         figures += [name for row in resistor_figures(settings) for name in row]
+    if deck.device == CAPACITOR:
+        figures += [name for row in capacitor_figures(settings) for name in row]
     try:
         printed = ngspice.simulate(render(deck, settings), work, figures, name="sweep.sp")
     except ngspice.SimulationError as error:
@@ -346,6 +401,8 @@ def run_deck(deck, settings, folder):
     target.parent.mkdir(parents=True, exist_ok=True)
     if deck.device == RESISTOR:
         np.savez(target, resistance=resistances(printed, deck, settings))
+    elif deck.device == CAPACITOR:
+        np.savez(target, capacitance=capacitances_of(printed, deck, settings))
     else:
         np.savez(target, data=parse(output, deck, settings).astype(np.float32))
         output.unlink()
@@ -569,20 +626,38 @@ class Tables:
             self._tables.popitem(last=False)
         return table
 
+    def _plates(self, device, section, temperature, width, length):
+        """the swept widths, lengths and stored values of a resistor or capacitor section, with
+        both sizes checked against the sweep, and the slot of a resistor's width, which is looked
+        up only as swept"""
+        kind, sections, quantity = {RESISTOR: ("resistor", resistor_sections, "resistance"),
+                                    CAPACITOR: ("capacitor", capacitor_sections, "capacitance")}[device]
+        widths, lengths = self.record[kind]["widths"], self.record[kind]["lengths"]
+        where = f"{device} {section}"
+        if section not in sections(self.record):
+            raise GmidError(f"{where}: no such {kind} section")
+        self._choose(self.record["temperatures"], temperature, "temperature", where)
+        slot = self._choose(widths, width, "width", where) if device == RESISTOR else None
+        checked = (("length", length, lengths),) if device == RESISTOR else \
+            (("width", width, widths), ("length", length, lengths))
+        for label, value, swept in checked:
+            if not swept[0] <= value <= swept[-1]:
+                raise GmidError(f"{where}: {label} {value:g} um lies outside the swept "
+                                f"{swept[0]:g} to {swept[-1]:g} um")
+        stored = self._load(Deck(device, section, float(temperature)), quantity)
+        if stored.shape != (len(widths), len(lengths)) or not np.all(np.isfinite(stored)):
+            raise GmidError(f"{where}: the stored {quantity}s are not a finite "
+                            f"{len(widths)} by {len(lengths)} table")
+        return widths, lengths, stored, slot
+
     def resistance(self, section, temperature, width, length):
         """an rppd strip in ohm, from a straight line through the swept lengths"""
-        widths, lengths = self.record["resistor"]["widths"], self.record["resistor"]["lengths"]
-        where = f"{RESISTOR} {section}"
-        if section not in resistor_sections(self.record):
-            raise GmidError(f"{where}: no such resistor section")
-        self._choose(self.record["temperatures"], temperature, "temperature", where)
-        slot = self._choose(widths, width, "width", where)
-        if not lengths[0] <= length <= lengths[-1]:
-            raise GmidError(f"{where}: length {length:g} um lies outside the swept "
-                            f"{lengths[0]:g} to {lengths[-1]:g} um")
-        resistance = self._load(Deck(RESISTOR, section, float(temperature)), "resistance")
-        if resistance.shape != (len(widths), len(lengths)) or not np.all(np.isfinite(resistance)):
-            raise GmidError(f"{where}: the stored resistances are not a finite "
-                            f"{len(widths)} by {len(lengths)} table")
+        _, lengths, resistance, slot = self._plates(RESISTOR, section, temperature, width, length)
         return float(np.interp(length, lengths, resistance[slot]))
 
+    def capacitor(self, section, temperature, width, length):
+        """a cap_cmim plate in F. The kit's model is an area part plus a perimeter part, which is
+        bilinear in width and length, so interpolating between swept plates is exact."""
+        widths, lengths, capacitance, _ = self._plates(CAPACITOR, section, temperature, width, length)
+        along = np.array([np.interp(length, lengths, row) for row in capacitance])
+        return float(np.interp(width, widths, along))

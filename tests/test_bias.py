@@ -14,16 +14,6 @@ DESIGN = ROOT / "designs" / "clqc.json"
 MARGIN = 0.05
 
 
-@pytest.fixture(scope="module")
-def tables():
-    return gmid.Tables(ROOT / "build" / "gmid", gmid.settings(SPEC))
-
-
-@pytest.fixture(scope="module")
-def first_cut():
-    return design.load(DESIGN)
-
-
 def resized(chosen, name, **sizes):
     devices = dict(chosen.devices)
     devices[name] = dataclasses.replace(devices[name], **sizes)
@@ -33,17 +23,42 @@ def resized(chosen, name, **sizes):
 # against ngspice's operating point of the netlist (review case R5)
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_solved_gate_voltages(tmp_path, tables, first_cut, corner):
-    solution = bias.solve(first_cut, tables, bias.Condition(corner, 27, 3.3), MARGIN)
+def test_solved_gate_voltages(tmp_path, solved_tables, first_cut, corner):
+    solution = bias.solve(first_cut, solved_tables, bias.Condition(corner, 27, 3.3), MARGIN)
     simulated = bench.run(CASES / "clqc_op.sp", tmp_path, ["vgs_pair_a", "vgs_mc2", "vgs_mnl"],
                           corner=corner)
     for name in ("pair_a", "mc2", "mnl"):
         assert solution.devices[name]["vgs"] == pytest.approx(simulated[f"vgs_{name}"], abs=0.010), name
 
 
-def test_solved_currents(tmp_path, tables, first_cut):
+@pytest.mark.parametrize("corner, temperature", [("tt", 27), ("ss", 125)])
+def test_source_junctions(tmp_path, solved_tables, first_cut, corner, temperature):
+    # mc2 and mg2 have even finger counts and mb4 one finger, so both of the kit's source
+    # geometries are taken
+    solution = bias.solve(first_cut, solved_tables, bias.Condition(corner, temperature, 3.3), MARGIN)
+    names = ("mc2", "mg2", "mb4")
+    simulated = bench.run(CASES / "clqc_op.sp", tmp_path, [f"csb_{name}" for name in names],
+                          corner=corner, temperature=temperature)
+    for name in names:
+        assert solution.devices[name]["csb"] == pytest.approx(simulated[f"csb_{name}"], rel=0.02), name
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_large_damping_current_settles(tmp_path, solved_tables, corner):
+    # at 4 uA mpg2 leaves saturation, and a full Gauss-Seidel step of dgo swung between two values
+    chosen = design.load(CASES / "design_damping_4ua.json")
+    cell = tmp_path / "clqc.spice"
+    design.write(chosen, cell)
+    solution = bias.solve(chosen, solved_tables, bias.Condition(corner, 27, 3.3), MARGIN)
+    simulated = bench.run(CASES / "clqc_op.sp", tmp_path / "op", ["dgo", "v2"], corner=corner,
+                          cells={"clqc": cell})
+    assert solution.nodes["dgo"] == pytest.approx(simulated["dgo"], abs=0.010)
+    assert solution.nodes["v2"] == pytest.approx(simulated["v2"], abs=0.010)
+
+
+def test_solved_currents(tmp_path, solved_tables, first_cut):
     # mnl is a ratio of mn2 at another drain voltage, so its current and iq test the mirrors
-    solution = bias.solve(first_cut, tables, bias.Condition("ss", 125, 3.0, 0.15), MARGIN)
+    solution = bias.solve(first_cut, solved_tables, bias.Condition("ss", 125, 3.0, 0.15), MARGIN)
     simulated = bench.run(CASES / "clqc_op.sp", tmp_path, ["id_mnl", "iq"], corner="ss",
                           temperature=125, parameters={"vdd": 3.0, "ibias_tol": 0.15})
     assert solution.devices["mnl"]["id_ua"] == pytest.approx(simulated["id_mnl"] * 1e6, rel=0.02)
@@ -68,11 +83,11 @@ def test_plan_follows_the_netlist():
 
 # saturation edge
 
-def test_near_edge_just_past_the_margin(tables, first_cut):
+def test_near_edge_just_past_the_margin(solved_tables, first_cut):
     condition = bias.Condition("tt", 27, 3.3)
-    room = bias.solve(first_cut, tables, condition, MARGIN).devices["mc2"]["headroom"]
-    assert "mc2" in bias.solve(first_cut, tables, condition, room + 0.001).near_edge
-    assert "mc2" not in bias.solve(first_cut, tables, condition, room - 0.001).near_edge
+    room = bias.solve(first_cut, solved_tables, condition, MARGIN).devices["mc2"]["headroom"]
+    assert "mc2" in bias.solve(first_cut, solved_tables, condition, room + 0.001).near_edge
+    assert "mc2" not in bias.solve(first_cut, solved_tables, condition, room - 0.001).near_edge
 
 
 def solution(rooms):
@@ -105,20 +120,20 @@ def test_branch_currents(first_cut):
 
 # refused inputs
 
-def test_starved_cascode_fails(tables, first_cut):
+def test_starved_cascode_fails(solved_tables, first_cut):
     starved = resized(first_cut, "ms1", w=8.0, ng=2)
     with pytest.raises(bias.BiasError, match="mc1 is left with"):
-        bias.solve(starved, tables, bias.Condition("tt", 27, 3.3), MARGIN)
+        bias.solve(starved, solved_tables, bias.Condition("tt", 27, 3.3), MARGIN)
 
 
-def test_unswept_finger_fails(tables, first_cut):
+def test_unswept_finger_fails(solved_tables, first_cut):
     with pytest.raises(gmid.GmidError, match="finger width 3.5 is not swept"):
-        bias.solve(resized(first_cut, "mb0", w=7.0), tables, bias.Condition("tt", 27, 3.3), MARGIN)
+        bias.solve(resized(first_cut, "mb0", w=7.0), solved_tables, bias.Condition("tt", 27, 3.3), MARGIN)
 
 
-def test_unknown_corner_fails(tables, first_cut):
+def test_unknown_corner_fails(solved_tables, first_cut):
     with pytest.raises(bias.BiasError, match="no corner 'nokit'"):
-        bias.solve(first_cut, tables, bias.Condition("nokit", 27, 3.3), MARGIN)
+        bias.solve(first_cut, solved_tables, bias.Condition("nokit", 27, 3.3), MARGIN)
 
 
 @pytest.mark.parametrize("case, message", [

@@ -42,11 +42,6 @@ def differences(reference, text):
             for name in names if expected.get(name) != rendered.get(name)]
 
 
-@pytest.fixture(scope="module")
-def first_cut():
-    return design.load(ROOT / "designs" / "clqc.json")
-
-
 def test_design_gives_the_first_cut(first_cut):
     assert differences(FIRST_CUT.read_text(), design.render(first_cut)) == []
 

@@ -72,8 +72,9 @@ def swept_range(message):
 # second simulation
 
 def operating_point(folder, device, temperature, length, finger_width, vgs, vds, vsb, fingers=2):
-    """ID, gm, Cgg, Cgd and Cdb of a device; gm and the capacitances come from the currents at
-    10 kHz of one copy driven at the gate and one driven at the drain, each with its own bulk"""
+    """ID, gm, Cgg, Cgd, Cdb and Cdg of a device; gm and the capacitances come from the currents
+    at 10 kHz of one copy driven at the gate and one driven at the drain, each with its own bulk.
+    ctrans is the operating point's cdg less cgd of the copy driven at the gate."""
     sign = gmid.SIGNS[device]
     instance = f"{device} w={fingers * finger_width:g}u l={length:g}u ng={fingers}"
     text = f"""* {device} at one bias point, {fingers} fingers
@@ -93,17 +94,20 @@ x2 d2 g2 0 b2 {instance}
 .control
 op
 let drain = abs(i(vd))
-print drain
+let ctrans = @n.x1.n{device}[cdg] - @n.x1.n{device}[cgd]
+print drain ctrans
 ac lin 1 10k 10k
 let gm = abs(real(i(vd)))
 let cgg = abs(imag(i(vg))) / (2 * pi * 10k)
 let cgd = abs(imag(i(vg2))) / (2 * pi * 10k)
 let cdb = abs(imag(i(vb2))) / (2 * pi * 10k)
-print gm cgg cgd cdb
+let cdg = abs(imag(i(vd))) / (2 * pi * 10k)
+print gm cgg cgd cdb cdg
 .endc
 .end
 """
-    return ngspice.simulate(text, folder, ["drain", "gm", "cgg", "cgd", "cdb"], name="point.sp")
+    return ngspice.simulate(text, folder, ["drain", "gm", "cgg", "cgd", "cdb", "cdg", "ctrans"],
+                            name="point.sp")
 
 
 def test_tables_are_built_from_the_specification():
@@ -136,6 +140,12 @@ def test_capacitances_match_an_ac_measurement(tmp_path, device, fingers):
     for name in ("cgg", "cgd", "cdb"):
         # approx would otherwise allow 1 pF absolute
         assert measured[name] == pytest.approx(table[name], rel=0.02, abs=0), name
+
+    # the drain takes more charge from the gate than the gate from the drain, by ctrans. ngspice's
+    # ac current parts from the operating point's figure by a share that grows with the finger
+    # count (8 % at 20 nmos fingers here), which the tables do not hold, so that bar is 10 %
+    assert measured["ctrans"] == pytest.approx(table["ctrans"], rel=0.02, abs=0)
+    assert measured["cdg"] - measured["cgd"] == pytest.approx(table["ctrans"], rel=0.1, abs=0)
 
 
 # gm/ID in weak inversion by hand (design review D4)
@@ -231,6 +241,27 @@ def test_resistance_refuses_a_length_outside_the_sweep(length):
         tables().resistance("typ", 27.0, 0.5, length)
 
 
+
+# cap_cmim plates against the kit's area and perimeter coefficients: 1.5 fF/um2 and 40 aF/um in
+# cap_typ, the area part 0.9 and 1.1 times that in cap_bcs and cap_wcs
+@pytest.mark.parametrize("section, area", [("typ", 1.5e-15), ("bcs", 1.35e-15), ("wcs", 1.65e-15)])
+@pytest.mark.parametrize("width, length", [(26.0, 26.0), (12.5, 12.5), (8.0, 40.0)])
+def test_capacitor_matches_the_plate(section, area, width, length):
+    expected = area * width * length + 40e-18 * 2 * (width + length)
+    assert tables().capacitor(section, 27.0, width, length) == pytest.approx(expected, rel=0.002)
+
+
+@pytest.mark.parametrize("width, length", [(4.9, 26.0), (26.0, 50.1)])
+def test_capacitor_refuses_a_plate_outside_the_sweep(width, length):
+    with pytest.raises(gmid.GmidError, match="outside the swept 5 to 50 um"):
+        tables().capacitor("typ", 27.0, width, length)
+
+
+def test_capacitor_refuses_an_unknown_section():
+    with pytest.raises(gmid.GmidError, match="no such capacitor section"):
+        tables().capacitor("nokit", 27.0, 26.0, 26.0)
+
+
 # broken tables
 
 def copy_build(folder, table=True):
@@ -307,7 +338,7 @@ def sweep_rows():
             raw = {"id": current, "gm": 28 * current, "gmb": 7 * current, "gds": 0.1 * current,
                    "vdsat": 0.05, "cgg1": gate, "cgd1": 5e-16, "cgs1": 9e-16, "cbd1": 1e-17,
                    "cjd1": junction1, "cgg2": 1.9 * gate, "cgd2": 9e-16, "cgs2": 1.8e-15,
-                   "cjd2": junction2}
+                   "cjd2": junction2, "ctrans1": 3e-16}
             rows.append([f"{value:.12e}" for value in [0.05 * step, vds, 0.0]
                          + [raw[name] for name in gmid.RAW]])
     return rows
@@ -337,14 +368,17 @@ def test_parse_reduces_per_finger_width(tmp_path):
     same(quantity["cdb"], 1e-17 / WIDTH)
     same(quantity["cj_area"], JUNCTION[0])
     same(quantity["cj_perimeter"], JUNCTION[1])
+    same(quantity["ctrans"], 3e-16 / WIDTH)
 
 
 def test_capacitances_follow_the_finger_count():
     point = {"cgg": 1e-9, "cgg_end": 1e-16, "cgd": 2e-10, "cgd_end": 0.0, "cgs": 5e-10,
-             "cgs_end": 0.0, "cdb": 1e-11, "cj_area": JUNCTION[0], "cj_perimeter": JUNCTION[1]}
+             "cgs_end": 0.0, "cdb": 1e-11, "cj_area": JUNCTION[0], "cj_perimeter": JUNCTION[1],
+             "ctrans": 3e-10}
     # 3 fingers of 2 um: drain 2 um by (0.34 + 0.38) um, perimeter 2 (2 x 2 + 0.34 + 0.38) um
     three = gmid.capacitances(point, WIDTH, 3)
     assert three["cgg"] == pytest.approx(1e-9 * 6e-6 + 1e-16, rel=1e-12)
+    assert three["ctrans"] == pytest.approx(3e-10 * 6e-6, rel=1e-12)
     assert three["cdb"] == pytest.approx(1e-11 * 6e-6 + 2e-3 * 1.44e-12 + 5e-10 * 9.44e-6, rel=1e-12)
     # 4 fingers: two inner drains, 2 um by 0.19 um a finger, perimeter (2 + 0.38) um a finger
     four = gmid.capacitances(point, WIDTH, 4)
@@ -367,7 +401,7 @@ def broken(rows, kind):
 
 
 @pytest.mark.parametrize("kind, message", [
-    ("truncated", "holds 101 values, not 6 rows of 17"),
+    ("truncated", "holds 107 values, not 6 rows of 18"),
     ("garbled", "holds a value that is not a number"),
     ("nan", "holds a value that is not finite"),
     ("off_grid", "is not on the swept grid of VSB, VDS and VGS"),
@@ -401,11 +435,12 @@ def test_failed_deck_names_the_deck(tmp_path, monkeypatch, case, message):
 
 def test_failed_build_leaves_no_manifest(tmp_path, monkeypatch):
     devices = {device: {"lengths": (1.0,), "finger_widths": (4.0,)} for device in gmid.SIGNS}
-    settings = small_settings(corners={"tt": {"mos": "mos_tt", "res": "res_typ"}}, temperatures=(27.0,),
+    settings = small_settings(corners={"tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ"}},
+                              temperatures=(27.0,),
                               vgs_max=2.0, vds=(1.0,), devices=devices, workers=1)
     gmid.build(settings, tmp_path, report=lambda line: None)
     assert gmid.Tables(tmp_path, settings).manifest["decks"] == [
-        "sg13_hv_nmos_tt_27_l1", "sg13_hv_pmos_tt_27_l1", "rppd_typ_27"]
+        "sg13_hv_nmos_tt_27_l1", "sg13_hv_pmos_tt_27_l1", "rppd_typ_27", "cap_cmim_typ_27"]
 
     # the pmos deck breaks on the second build, and the manifest of the first must not survive
     render = gmid.render

@@ -22,6 +22,13 @@ let vgs_mc2 = v(xdut.vcn) - v(xdut.f2)
 let vgs_mnl = v(xdut.v2)
 let id_mnl = @n.xdut.xmnl.nsg13_hv_nmos[ids]
 let iq = -i(vdd)
+let csb_mc2 = @n.xdut.xmc2.nsg13_hv_nmos[cjs]
+let csb_mg2 = @n.xdut.xmg2.nsg13_hv_nmos[cjs]
+let csb_mb4 = @n.xdut.xmb4.nsg13_hv_nmos[cjs]
+print csb_mc2 csb_mg2 csb_mb4
+let dgo = v(xdut.dgo)
+let v2 = v(xdut.v2)
+print dgo v2
 print vgs_pair_a vgs_mc2 vgs_mnl id_mnl iq
 .endc
 .end

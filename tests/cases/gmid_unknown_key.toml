@@ -22,3 +22,7 @@ finger_widths = [4.0]
 [gmid.rppd]
 widths = [0.5]
 lengths = [20.0, 1000.0]
+
+[gmid.cap_cmim]
+widths = [5.0, 12.5, 26.0, 50.0]
+lengths = [5.0, 12.5, 26.0, 50.0]

@@ -74,7 +74,11 @@ outside the swept range.
 `python -m hulq bias designs/clqc.json` solves the amplifier's operating point from those tables
 at every corner, temperature, supply and bias tolerance of the binding rows, without running the
 netlist, and names every device that comes within the saturation margin of specs/clqc.toml.
-doc/clqc.rst describes both.
+`python -m hulq predict designs/clqc.json` feeds those operating points into the small-signal
+model of hulq/model.py and prints GBW, the margins, the pole, zero and Q placement and the least
+damped closed-loop pair at 10 pF, 100 pF and 1 nF for tt, ss and ff. The tables also hold the
+cap_cmim plates of every capacitor corner, from which the model takes Cm1 and Cm2.
+doc/clqc.rst describes all three.
 
 ## Repository
 

@@ -300,14 +300,9 @@ def solve(design, tables, condition, margin):
 
 def margin(spec_path):
     try:
-        spec = gmid.read_toml(spec_path)
-    except gmid.GmidError as error:
+        return params.setting(spec_path, "bias", "saturation_margin", params.Number(0.0, math.inf))
+    except params.ParameterError as error:
         raise BiasError(str(error)) from None
-    value = spec.get("bias", {}).get("saturation_margin")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-            or value < 0:
-        raise BiasError(f"{spec_path}: bias.saturation_margin {value!r} is not a voltage")
-    return float(value)
 
 
 def grid(settings, limits_path):

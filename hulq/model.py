@@ -661,13 +661,9 @@ AGREEMENT = (bias.Condition("tt", 27, 3.3, 0.0), bias.Condition("ss", 125, 3.0, 
 
 def damping_floor(spec_path):
     try:
-        spec = gmid.read_toml(spec_path)
-    except gmid.GmidError as error:
+        return params.setting(spec_path, "model", "damping_floor", params.Number(0.001, 0.999))
+    except params.ParameterError as error:
         raise ModelError(str(error)) from None
-    value = spec.get("model", {}).get("damping_floor")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1:
-        raise ModelError(f"{spec_path}: model.damping_floor {value!r} is not a damping ratio")
-    return float(value)
 
 
 @dataclass

@@ -49,6 +49,14 @@ def read(path):
     return data
 
 
+def setting(path, table, key, rule):
+    """one number of a specification file's table, checked by its rule"""
+    section = read(path).get(table)
+    if not isinstance(section, dict) or key not in section:
+        raise ParameterError(f"{path}: no {table}.{key}")
+    return rule.take(f"{path}: {table}", key, section[key])
+
+
 def resolve(cell, table, schema):
     """every key of the schema must be given, and nothing else"""
     if not isinstance(table, dict):

@@ -4,24 +4,21 @@ from pathlib import Path
 
 import pytest
 
-from hulq import agreement, bias, design, gmid, model
+from hulq import agreement, bias, design, model
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 SPEC = ROOT / "specs" / "clqc.toml"
-DESIGN = ROOT / "designs" / "clqc.json"
 POINTS = [(condition, load) for condition in model.AGREEMENT for load in agreement.LOADS]
 
 
 @pytest.fixture(scope="module")
-def results(tmp_path_factory):
+def results(tmp_path_factory, solved_tables, first_cut):
     """the prediction and the loop bench at every point of the agreement table"""
-    tables = gmid.Tables(ROOT / "build" / "gmid", gmid.settings(SPEC))
-    chosen = design.load(DESIGN)
     floor = model.damping_floor(SPEC)
     predicted = {}
     for condition in model.AGREEMENT:
-        for item in model.predict(chosen, tables, condition, list(agreement.LOADS), floor):
+        for item in model.predict(first_cut, solved_tables, condition, list(agreement.LOADS), floor):
             predicted[condition, item.load] = item.figures
     folder = tmp_path_factory.mktemp("agreement")
 
@@ -52,20 +49,19 @@ def test_closed_loop_peak(results, condition, load):
 
 # variants of the first cut at tt, 27 C, 3.3 V, 10 pF
 
-def variant(tmp_path, case):
+def variant(tmp_path, tables, case):
     chosen = design.load(CASES / case)
     cell = tmp_path / "clqc.spice"
     design.write(chosen, cell)
-    tables = gmid.Tables(ROOT / "build" / "gmid", gmid.settings(SPEC))
     item, = model.predict(chosen, tables, model.AGREEMENT[0], ["10p"], model.damping_floor(SPEC))
     measured = agreement.measure(model.AGREEMENT[0], "10p", tmp_path / "bench", cells={"clqc": cell})
     return agreement.Result(model.AGREEMENT[0], "10p", item.figures, measured)
 
 
-def test_low_damping_is_rejected(tmp_path):
+def test_low_damping_is_rejected(tmp_path, solved_tables):
     # 0.75 uA of damping current: ngspice's closed loop rings up, and the model must reject the
     # design by its damping floor or by its closed-loop peak
-    result = variant(tmp_path, "design_damping_075ua.json")
+    result = variant(tmp_path, solved_tables, "design_damping_075ua.json")
     assert result.measured.figures["cl_peak_db"] > 0
     assert model.underdamped(result.predicted.closed_pairs, model.damping_floor(SPEC)) \
         or result.predicted.cl_peak_db > 0
@@ -75,8 +71,8 @@ def test_low_damping_is_rejected(tmp_path):
                    "30 MHz lies about 1.5 dB under the bench's, and in these variants it is the "
                    "largest peak above the crossing")
 @pytest.mark.parametrize("case", ["design_damping_1ua.json", "design_cm2_18um.json"])
-def test_variant_agreement(tmp_path, case):
-    result = variant(tmp_path, case)
+def test_variant_agreement(tmp_path, solved_tables, case):
+    result = variant(tmp_path, solved_tables, case)
     assert agreement.compare(result) + agreement.compare_closed(result) == []
 
 

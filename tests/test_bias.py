@@ -137,9 +137,9 @@ def test_unknown_corner_fails(solved_tables, first_cut):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("bias_margin_garbled.toml", "saturation_margin 'wide' is not a voltage"),
-    ("bias_margin_negative.toml", "saturation_margin -0.05 is not a voltage"),
-    ("bias_margin_missing.toml", "saturation_margin None is not a voltage"),
+    ("bias_margin_garbled.toml", "bias.saturation_margin: 'wide' is not a number"),
+    ("bias_margin_negative.toml", "bias.saturation_margin: -0.05 is negative"),
+    ("bias_margin_missing.toml", "no bias.saturation_margin"),
 ])
 def test_bad_margin_fails(case, message):
     with pytest.raises(bias.BiasError, match=re.escape(message)):

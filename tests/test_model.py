@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -203,11 +204,18 @@ def test_dead_loop_fails():
         model.Loop(S1 | {"Gma2": 30e-6, "Gm1": 0.0})
 
 
-@pytest.mark.parametrize("case", ["model_floor_missing.toml", "model_floor_one.toml",
-                                  "model_floor_garbled.toml"])
-def test_garbled_damping_floor_fails(case):
-    with pytest.raises(model.ModelError, match="damping_floor"):
+@pytest.mark.parametrize("case, message", [
+    ("model_floor_missing.toml", "no model.damping_floor"),
+    ("model_floor_zero.toml", "model.damping_floor: 0.0 lies outside"),
+    ("model_floor_one.toml", "model.damping_floor: 1.0 lies outside"),
+    ("model_floor_garbled.toml", "model.damping_floor: '0.1' is not a number")])
+def test_garbled_damping_floor_fails(case, message):
+    with pytest.raises(model.ModelError, match=re.escape(message)):
         model.damping_floor(CASES / case)
+
+
+def test_damping_floor_of_the_specification():
+    assert model.damping_floor(ROOT / "specs" / "clqc.toml") == 0.1
 
 
 def test_unknown_load_fails(solved_tables, first_cut):

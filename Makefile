@@ -25,9 +25,9 @@ KIT_FILES := $(addprefix $(KIT)/,models/cornerMOShv.lib models/sg13g2_moshv_mod.
 	models/capacitors_mod.lib osdi/psp103.osdi \
 	osdi/r3_cmc.osdi)
 
-.PHONY: all cells netlist tables test pytest signoff pending clean
+.PHONY: all cells netlist tables size test pytest signoff pending clean
 
-all: cells netlist tables
+all: cells netlist tables size
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -49,6 +49,12 @@ tables: $(TABLES)
 
 $(TABLES): benches/gmid.sp.j2 benches/rppd.sp.j2 benches/cmim.sp.j2 $(SPEC) hulq/gmid.py $(KIT_FILES) | $(VENV)/done
 	$(PYTHON) -m hulq gmid --spec $(SPEC) --build build/gmid
+
+# the sizing run of runs/clqc_size again, from the first cut, into build/size; the committed
+# design is that run's result, and nothing else here sizes
+size: cells netlist tables
+	$(PYTHON) -m hulq size $(SPEC) --design runs/clqc_size/first_cut.json --folder build/size \
+		--write-design build/size/clqc.json --write-cells build/size/cells.toml
 
 # every stage runs, and the target fails afterwards if any of them failed
 test: cells netlist tables

@@ -6,7 +6,7 @@ devices sg13_hv_nmos and sg13_hv_pmos and the MIM capacitor cap_cmim for supplie
 3.6 V and -40 to 125 C. It follows the cascode Miller compensation with local Q-factor control
 of "A Three-Stage Amplifier for Powering Big Capacitive Loads Using Buffered Asymmetric Dual
 Path with Cascode Miller Compensation" (section III). The schematic cells/clqc.spice is
-generated from the hand-sized first cut in designs/clqc.json and has no layout yet.
+generated from designs/clqc.json, which the sizing step writes, and has no layout yet.
 
 Topology
 --------
@@ -648,6 +648,125 @@ larger peak, so the miss does not show in the table. One cause that is known and
 is that ngspice's AC drain current from the gate parts from the operating point's
 transcapacitance by a share that grows with the finger count (8 % at 20 nmos fingers in
 test_capacitances_match_an_ac_measurement), which the tables do not hold.
+
+Sizing
+------
+
+``python -m hulq size specs/clqc.toml`` sizes the amplifier against its binding rows. It reads
+the rows from the sign-off configuration that [size] names and from the limits file that this
+includes, and holds each row to a design target of [size.targets] inside its limit. Optuna's
+TPE sampler, with the seed and trial count of [size], draws the parameters of hulq.size.SPACE.
+These are the tail, sink, damping and second-stage currents (as finger counts of the mirror
+units), the output ratio and mn2's width, the lengths and widths of mpl, mp1a and mp1b, mc1 and
+mc2, mg2, the damping mirror mpg and mpg2 and its cascodes mpgc and mpoc, the length of rb, the
+side of the Cm1 units and the side of Cm2. Each parameter is a list of values and the sampler
+draws an index into it, so that every length and finger width is one of the gm/ID tables.
+The first cut is the first trial, and each parameter a step either side of it follows, in
+place of the sampler's random start.
+
+A trial is scored by the model at every condition of its rows: the five corners and the two
+crossings that they leave out (ss transistors with the bcs passives and ff transistors with the
+wcs passives), at -40, 27 and 125 C, 3.0, 3.3 and 3.6 V and the bias 15 % low and high, with the
+loop figures at 10 pF, 100 pF and 1 nF, and tt at nominal bias for the offset. Every node of
+[size.wiring] carries its wiring allowance (30 fF at v2, 20 fF at v3, 15 fF at f1, f2 and b and
+50 fF at the output). A trial misses where a row falls short of its target at any condition,
+where a device comes closer to the edge of saturation than the sizing margin, where a
+closed-loop pole lies in the right half plane, or where a closed-loop pair is damped under 0.1.
+The quiescent current with mismatch adds three sigma, worked out from the Pelgrom coefficients
+of [mismatch] through the mirrors that carry every branch to vss, times the ratio of
+[size.sample_ratio]. The offset adds three sigma of the pair, the sinks and the mirrors referred
+through the split of the tail. A trial is first scored at the conditions where earlier complete
+trials were worst, and at every condition only where it meets every target there.
+
+The search runs in rounds. At the end of each round the best trial is run in ngspice at the
+worst condition of each row at each of its loads, with the wiring allowance drawn as capacitors,
+and where ngspice reads a figure worse than the model the difference is added to that
+condition's target for the later rounds. The candidate written is the best that ngspice passed
+and that still meets every target under the last corrections. Its offset and quiescent current
+with mismatch are then run with the sign-off's 40 seeds at the model's worst condition of each,
+and the design is written only where they meet their targets.
+
+.. list-table:: Targets of the sizing
+   :header-rows: 1
+
+   * - row
+     - limit
+     - target
+   * - dc_gain
+     - 90 dB
+     - 95 dB
+   * - gbw_1n
+     - 0.4 MHz
+     - 0.44 MHz
+   * - pm_10p, pm_1n
+     - 40 deg
+     - 45 deg
+   * - slew_1n
+     - 0.15 V/us
+     - 0.17 V/us
+   * - iq
+     - 40 uA
+     - 36 uA
+   * - iq_mismatch
+     - 40 uA
+     - 39.5 uA
+   * - offset
+     - 8 mV
+     - 7.5 mV
+   * - cl_peak
+     - 0 dB
+     - -0.5 dB
+   * - settled
+     - settled
+     - no right-half-plane pole, least damping 0.1
+   * - saturation
+     - none
+     - 0 V above the saturation voltage
+
+The sampled rows keep a small guard band, because the final candidate runs the same seeds as
+the sign-off and the layout adds little at DC. The sizing margin from the edge of saturation is
+0 V, not the bias report's 50 mV, because the cascode bias is a drop across rb and moves with
+the passive corner. At 125 C with the crossed corners the sized design keeps 13 mV
+(runs/clqc_size, report.txt), which is the listed miss hulq:miss:saturation_margin.
+
+The Pelgrom coefficients come from one fixed-seed run of 400 unit devices of each type at two
+sizes (runs/clqc_pelgrom, coefficients.txt, seed 1). For one device, sigma(VT) is 7.04 mV um
+over the square root of its area for sg13_hv_nmos and 4.55 mV um for sg13_hv_pmos, and
+sigma(beta)/beta is 0.674 and 0.585 % um. On the first cut the sigma of the quiescent current
+that they give (2.507 uA at tt, -40 C, 3.0 V, bias high) lies within 1 % of 300 fixed-seed
+samples (2.51 uA, runs/clqc_pelgrom iq_samples.txt), and the sign-off's 40 seeds read 1.333
+times as much. For the offset the 40 seeds read 0.947 times the model's sigma (runs/clqc_size,
+ratios.txt).
+
+The committed design comes from the run of runs/clqc_size/run.sh (report.txt). The run wrote
+into a scratch folder, and its design and Cm1 side were copied into designs/clqc.json and
+specs/cells.toml with the cells file named as specs/cells.toml, so the command in the design's
+sizing record names the scratch paths. ``make`` runs the same sizing again into build/size.
+
+.. list-table:: The committed sizing run (runs/clqc_size, report.txt)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - seed, rounds, trials
+     - 16, 4, 800
+   * - ngspice runs inside the loop
+     - 119 (39 checks in three rounds and 80 samples)
+   * - model's worst-case figure of merit
+     - 14.47 MHz pF/uA (first cut 12.05)
+   * - sign-off's worst-case figure of merit on the schematic
+     - 14.24 MHz pF/uA (goal fom_worst)
+   * - offset, 40 seeds at tt, 125 C, 3.6 V
+     - 6.83 mV (mean -0.53, sigma 2.10)
+   * - iq_mismatch, 40 seeds at tt, -40 C, 3.0 V, bias high
+     - 37.56 uA (mean 30.46, sigma 2.37)
+
+Every round that found a candidate passed ngspice at every condition it checked. The first
+round found no trial that met every target, and its report names the saturation margin of the
+closest trial. The figure of merit falls short of the aim of 25 MHz pF/uA. The output stage
+went from 15 to 10.5 uA to bring the quiescent current with mismatch under its target, and the
+worst GBW at 1 nF, at ss, 125 C with the bias low, stays at the target, so the figure of merit
+is held by the Iq spent in the bias and damping branches that the space leaves alone.
 
 Measured rows
 -------------

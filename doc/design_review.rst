@@ -394,3 +394,92 @@ figures after the fixes are from runs/clqc_model.
      - none
      - No fault.
      - test_ideal_elements and test_review_case_s1. The reviewer's scripts were not kept.
+
+Review of the sizing step
+-------------------------
+
+The sizing step (hulq/size.py, hulq/mismatch.py and the settings it reads) was reviewed by a
+reviewer who saw only the requirements of the step and the change, before the committed sizing
+run. The reviewer read the code and ran the model and the bias solve on the first cut, and ran
+no ngspice. Findings G1 to G3 and G6 were fixed before the committed run. G2 was fixed in part,
+and G4, G5, G7 and G8 are taken as described below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - ngspice checked each row only at the condition and load where the model left the least
+       room. The cl_peak row's worst lies at 100 pF, where the model reads the peak about
+       1.3 dB high, while at 10 pF it reads the loop-gain peak near 30 MHz 1.4 to 1.6 dB low
+       (hulq:miss:model_high_pair), so no 10 pF condition was ever simulated.
+     - high
+     - The loop bench runs at the worst condition of every load of each row.
+     - test_every_load_of_a_row_is_checked_in_ngspice
+   * - G2
+     - A correction applies only at its own condition, so a model error at ss, 125 C, 3.0 V can
+       come back at 3.3 V. A candidate that ngspice passed in an early round was written
+       without being scored again under the later corrections.
+     - medium
+     - The written candidate must meet every target under the last corrections. Corrections
+       stay at their own condition, as the plan sets. A correction spread over the corner was
+       tried, and it failed every later trial, because a GBW shortfall in MHz found at -40 C
+       was applied at 125 C, where GBW is half as large.
+     - test_a_shortfall_in_ngspice_raises_that_conditions_target
+   * - G3
+     - The wiring allowance was in the model only, so ngspice checked a design without it and
+       the corrections left out the wiring's own effect (0.9 dB of the 100 pF peak at ff, -40 C,
+       3.6 V).
+     - medium
+     - The netlists that ngspice checks carry the allowance as capacitors to vss at the six
+       nodes. These netlists are the sizer's own and are never signed off.
+     - test_the_checked_netlist_carries_the_wiring
+   * - G4
+     - The sizing margin of 0 V from the edge of saturation, against the bias report's 50 mV.
+       The bias solve agrees with ngspice within 10 mV, and md, mpg and mpg2 set the damping
+       of the near-axis pair.
+     - medium
+     - None in this step. The sized design keeps 13 mV at ss with the bcs passives, 125 C
+       (runs/clqc_size, report.txt), because the cascode bias is a drop across rb that moves
+       with the passive corner. A cascode bias that tracks the sinks belongs to the bias
+       generator's step. A scan of rb and the cascode and output lengths was tried and not
+       kept.
+     - Pending: hulq:miss:saturation_margin.
+   * - G5
+     - The sampled rows use ratios measured on the first cut, and the final candidate runs the
+       40 seeds at one condition of each row. A sampled miss ends the run without trying the
+       next candidate.
+     - medium
+     - The final candidate's 40 seeds are run at the model's worst condition of each sampled
+       row, and sign-off measures every condition. No fallback was built, to keep the ngspice
+       runs near the count of the plan.
+     - The sign-off rows offset and iq_mismatch.
+   * - G6
+     - A garbled Pelgrom coefficient passed the settings and killed the model workers, and a
+       failed ngspice check or sample ended in a traceback. A run that found no trial named
+       no row.
+     - medium
+     - The settings read the coefficients before any worker starts, every error of the
+       sizer's modules ends in a named failure, and each round without a candidate names the
+       rows and conditions that the closest trial misses.
+     - test_a_bad_setting_is_refused_before_any_worker_starts
+   * - G7
+     - The plan's check of the chosen design with Gma2 and the current-buffer capacitances moved
+       by 20 % either way is not built. A wiring node left out of [size.wiring] got 0 fF, and
+       unknown keys of [size.targets] and [size.sample_ratio] were ignored.
+     - medium
+     - Every wiring node must be given, unknown keys are refused, and the worst-case figure of
+       merit is computed as a [[goal]]. The 20 % check is not built.
+     - test_a_bad_setting_is_refused_before_any_worker_starts. Pending:
+       hulq:miss:sizing_spread_check.
+   * - G8
+     - ``make`` sized from the committed design, so it followed another search than the
+       recorded run.
+     - low
+     - ``make size`` starts from runs/clqc_size/first_cut.json, as the recorded run does.
+     - test_the_fault_build_never_sizes reads the make rules.

@@ -1,11 +1,12 @@
 import argparse
 import sys
 
-from . import bias, build, design, gmid, kit, magic, model, params
+from . import bias, build, design, gmid, kit, magic, mismatch, model, ngspice, params, size
 from .cells import GENERATORS
 
 FAILURES = (params.ParameterError, kit.KitError, magic.MagicError, design.DesignError,
-            gmid.GmidError, bias.BiasError, model.ModelError)
+            gmid.GmidError, bias.BiasError, model.ModelError, size.SizingError,
+            mismatch.MismatchError, ngspice.SimulationError)
 
 
 def main(argv=None):
@@ -31,6 +32,15 @@ def main(argv=None):
     predict.add_argument("design")
     predict.add_argument("--spec", default="specs/clqc.toml")
     predict.add_argument("--tables", default="build/gmid")
+    sizing = commands.add_parser("size", help="size the amplifier against the worst condition")
+    sizing.add_argument("spec")
+    sizing.add_argument("--design", default="designs/clqc.json", help="the design that the search starts from")
+    sizing.add_argument("--tables", default="build/gmid")
+    sizing.add_argument("--folder", default="build/size", help="run folders and the report")
+    sizing.add_argument("--write-design", default="build/size/clqc.json")
+    sizing.add_argument("--write-cells", default="build/size/cells.toml")
+    sizing.add_argument("--workers", type=int, help="model processes in place of the settings' own; the "
+                        "result does not depend on them")
     arguments = parser.parse_args(argv)
 
     try:
@@ -42,6 +52,8 @@ def main(argv=None):
             gmid.build(gmid.settings(arguments.spec), arguments.build)
         elif arguments.command == "bias":
             print(bias.report(arguments.design, arguments.spec, arguments.tables), end="")
+        elif arguments.command == "size":
+            return size.main(arguments, argv if argv is not None else sys.argv[1:])
         elif arguments.command == "predict":
             print(model.prediction_report(arguments.design, arguments.spec, arguments.tables), end="")
         else:

@@ -137,7 +137,31 @@ def passive(where, value, model):
     return Passive(model, positive(where, "w", value["w"]), positive(where, "l", value["l"]))
 
 
+SIZING = {"command": str, "seed": int, "rounds": int, "trials": int, "ngspice_runs": int, "fom": float,
+          "worst": dict}
+
+
+def sizing(value):
+    """the record that a sizing run leaves in the design file"""
+    table("sizing", value, SIZING)
+    for key, kind in SIZING.items():
+        chosen = value[key]
+        if kind is float:
+            Number(0, math.inf).take("sizing", key, chosen)
+        elif kind is int:
+            Number(0, math.inf, integer=True).take("sizing", key, chosen)
+        elif not isinstance(chosen, kind) or not chosen:
+            raise DesignError(f"sizing.{key}: {chosen!r} is not a {kind.__name__} with content")
+    for row, figure in value["worst"].items():
+        if isinstance(figure, bool) or not isinstance(figure, (int, float)):
+            raise DesignError(f"sizing.worst.{row}: {figure!r} is not a number")
+    return value
+
+
 def resolve(source, data):
+    if isinstance(data, dict) and "sizing" in data:
+        sizing(data["sizing"])
+        data = {key: value for key, value in data.items() if key != "sizing"}
     table("", data, KEYS)
     cell = data["cell"]
     if not isinstance(cell, str) or not (TEMPLATES / template_name(cell)).is_file():
@@ -190,3 +214,19 @@ def write(design, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
+
+
+def dumps(data):
+    """a design file's text, with a device or a table of figures on a line of its own"""
+    def line(value):
+        return json.dumps(value, separators=(", ", ": "))
+
+    parts = []
+    for key, value in data.items():
+        if key in ("devices", "sizing") and isinstance(value, dict):
+            inner = ",\n".join(f"    {json.dumps(name)}: {line(entry)}" for name, entry in value.items())
+            parts.append(f"  {json.dumps(key)}: {{\n{inner}\n  }}")
+        else:
+            parts.append(f"  {json.dumps(key)}: {line(value)}")
+    return "{\n" + ",\n".join(parts) + "\n}\n"
+

@@ -1,3 +1,4 @@
+import bisect
 import hashlib
 import json
 import math
@@ -452,6 +453,7 @@ class Table:
         self.name = name
         self.vds = np.asarray(vds, dtype=float)
         self.vsb = np.asarray(vsb, dtype=float)
+        self.axes = (tuple(float(value) for value in self.vsb), tuple(float(value) for value in self.vds))
         data = np.asarray(data, dtype=float)
         expected = (len(self.vsb), len(self.vds), len(vgs), len(QUANTITIES))
         if data.shape != expected:
@@ -486,9 +488,9 @@ class Table:
                             f"{axis[0]:g} to {axis[-1]:g} V")
         if len(axis) == 1:
             return 0, 0, 0.0
-        upper = int(np.clip(np.searchsorted(axis, value), 1, len(axis) - 1))
+        upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
         fraction = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
-        return upper - 1, upper, float(np.clip(fraction, 0.0, 1.0))
+        return upper - 1, upper, min(max(fraction, 0.0), 1.0)
 
     def _weights(self, axis, value, label, order, logarithmic=False):
         """grid indices and weights: linear, or lagrange through the three nearest points"""
@@ -498,20 +500,22 @@ class Table:
             fraction = min(fraction, 1.0)
         if order == 1 or len(axis) < 3:
             return [(low, 1 - fraction), (high, fraction)]
-        start = int(np.clip(low if fraction >= 0.5 else low - 1, 0, len(axis) - 3))
+        start = min(max(low if fraction >= 0.5 else low - 1, 0), len(axis) - 3)
         points = axis[start:start + 3]
         weights = []
         for index, point in enumerate(points):
-            others = [other for other in points if other != point]
-            weights.append((start + index, float(np.prod([(value - other) / (point - other)
-                                                          for other in others]))))
+            weight = 1.0
+            for other in points:
+                if other != point:
+                    weight *= (value - other) / (point - other)
+            weights.append((start + index, weight))
         return weights
 
     def _mix(self, vds, vsb, rows=slice(None)):
         total = 0.0
-        for slot_s, weight_s in self._weights(self.vsb, vsb, "VSB", 2):
-            for slot_d, weight_d in self._weights(self.vds, vds, "VDS", 1, logarithmic=True):
-                total = total + weight_s * weight_d * self.grid[slot_s, slot_d, rows]
+        for slot_s, weight_s in self._weights(self.axes[0], vsb, "VSB", 2):
+            for slot_d, weight_d in self._weights(self.axes[1], vds, "VDS", 1, logarithmic=True):
+                total = total + (weight_s * weight_d) * self.grid[slot_s, slot_d, rows]
         return total
 
     def at_density(self, density, vds, vsb=0.0):

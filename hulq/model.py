@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import scipy.linalg
 import sympy
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 from . import bias, gmid, params
 from . import design as designs
@@ -364,6 +364,7 @@ class Loop:
     def __init__(self, values):
         self.values = check(values)
         self.vector = _vector(self.values)
+        self.scalars = [float(value) for value in self.vector]
         p = dict(zip(PARAMETERS, self.vector))
         conductance, drive, index = _stamp(p, 0.0, 0.0)
         admittance, _, _ = _stamp(p, 1.0, 0.0)
@@ -375,6 +376,10 @@ class Loop:
             raise ModelError("the loop gain is zero for these values")
 
     def parts(self, hz):
+        if np.ndim(hz) == 0:
+            # a lone frequency runs on python complex numbers, some twenty times faster than
+            # numpy's scalars, which the root finders call for again and again
+            return _compiled()(2j * math.pi * float(hz), *self.scalars)
         s = 2j * math.pi * np.asarray(hz, dtype=float)
         numerator, denominator = _compiled()(s, *self.vector)
         return np.broadcast_to(numerator, s.shape), np.broadcast_to(denominator, s.shape)
@@ -411,14 +416,17 @@ class Loop:
         g[:, self.output] += self.drive
         return self._eigenvalues(g, self.c)
 
-    def figures(self, damping_floor=None):
-        return measure(self, damping_floor)
+    def figures(self, damping_floor=None, per_decade=GRID_PER_DECADE):
+        return measure(self, damping_floor, per_decade)
 
 
-def _grid():
+@lru_cache(maxsize=4)
+def _grid(per_decade=GRID_PER_DECADE):
     low, high = SWEEP_HZ
-    count = int(round(math.log10(high / low) * GRID_PER_DECADE)) + 1
-    return np.geomspace(low, high, count)
+    count = int(round(math.log10(high / low) * per_decade)) + 1
+    grid = np.geomspace(low, high, count)
+    grid.flags.writeable = False
+    return grid
 
 
 def margins(hz, db, degrees):
@@ -434,25 +442,22 @@ def margins(hz, db, degrees):
     if np.any(np.diff(hz) <= 0) or hz[0] <= 0:
         raise ModelError("the frequencies of a loop gain must rise from above 0 Hz")
 
-    unity = []
-    for k in range(1, len(hz)):
-        below, above = db[k - 1], db[k]
-        if (below >= 0) != (above >= 0):
-            share = below / (below - above)
-            margin = 180 + degrees[k - 1] + share * (degrees[k] - degrees[k - 1])
-            if margin > 180:
-                margin -= 360
-            at = 10 ** (math.log10(hz[k - 1]) + share * math.log10(hz[k] / hz[k - 1]))
-            unity.append((at, margin))
+    logs = np.log10(hz)
+    below, above = db[:-1], db[1:]
+    found = np.flatnonzero((below >= 0) != (above >= 0))
+    share = below[found] / (below[found] - above[found])
+    margin = 180 + degrees[found] + share * (degrees[found + 1] - degrees[found])
+    margin = np.where(margin > 180, margin - 360, margin)
+    at = 10 ** (logs[found] + share * (logs[found + 1] - logs[found]))
+    unity = [(float(x), float(y)) for x, y in zip(at, margin)]
 
-    axis = []
     turns = np.floor((degrees + 180) / 360)
-    for k in range(1, len(hz)):
-        if turns[k] != turns[k - 1]:
-            edge = max(turns[k], turns[k - 1])
-            share = (edge * 360 - 180 - degrees[k - 1]) / (degrees[k] - degrees[k - 1])
-            at = 10 ** (math.log10(hz[k - 1]) + share * math.log10(hz[k] / hz[k - 1]))
-            axis.append((at, -(db[k - 1] + share * (db[k] - db[k - 1]))))
+    found = np.flatnonzero(turns[1:] != turns[:-1])
+    edge = np.maximum(turns[found + 1], turns[found])
+    share = (edge * 360 - 180 - degrees[found]) / (degrees[found + 1] - degrees[found])
+    at = 10 ** (logs[found] + share * (logs[found + 1] - logs[found]))
+    lost = -(db[found] + share * (db[found + 1] - db[found]))
+    axis = [(float(x), float(y)) for x, y in zip(at, lost)]
     return unity, axis
 
 
@@ -475,8 +480,22 @@ def _refine(loop, grid, degrees, found, target):
     return refined
 
 
-def measure(loop, damping_floor=None):
-    grid = _grid()
+def _peak(loop, chosen, closed):
+    """the closed loop's largest gain in dB, placed between the grid's neighbours of its
+    sampled maximum"""
+    k = int(np.argmax(closed))
+    low, high = chosen[max(k - 1, 0)], chosen[min(k + 1, len(chosen) - 1)]
+    if high <= low:
+        return float(closed[k])
+    found = minimize_scalar(lambda x: -abs(loop.closed(10 ** x)), bounds=(math.log10(low), math.log10(high)),
+                            method="bounded", options={"xatol": 1e-7})
+    return max(float(closed[k]), 20 * math.log10(-found.fun))
+
+
+def measure(loop, damping_floor=None, per_decade=GRID_PER_DECADE):
+    """the loop bench's figures on a sweep of per_decade points a decade; a sweep coarser than
+    the bench's own places the closed-loop peak between its points"""
+    grid = _grid(per_decade)
     response = loop(grid)
     db = 20 * np.log10(np.abs(response))
     degrees = np.degrees(np.unwrap(np.angle(response)))
@@ -504,8 +523,13 @@ def measure(loop, damping_floor=None):
         if inner:
             peak_db = float(max(db[k] for k in inner))
         chosen = grid[grid >= CLOSED_FROM * crossings[0][0]]
+        if per_decade < GRID_PER_DECADE:
+            chosen = np.concatenate(([CLOSED_FROM * crossings[0][0]], chosen))
         if len(chosen):
-            cl_peak_db = float(np.max(20 * np.log10(np.abs(loop.closed(chosen)))))
+            closed_db = 20 * np.log10(np.abs(loop.closed(chosen)))
+            cl_peak_db = float(np.max(closed_db))
+            if per_decade < GRID_PER_DECADE:
+                cl_peak_db = _peak(loop, chosen, closed_db)
     else:
         notes.append("the loop gain never crosses 0 dB in the sweep")
 
@@ -559,14 +583,16 @@ def _cascode(entry, below):
     return entry["gds"] * below / (entry["gm"] + entry["gmb"] + entry["gds"] + below)
 
 
-def compensation(design, tables, condition):
-    """Cm1 and Cm2 in F at a condition, from the capacitor tables of its corner"""
+def compensation(design, tables, condition, array=None):
+    """Cm1 and Cm2 in F at a condition, from the capacitor tables of its corner; the Cm1 array
+    is that of the design's cells file unless another is given"""
     section = tables.record["corners"][condition.corner]["cap"].removeprefix("cap_")
-    try:
-        cells = params.read(ROOT / design.cells)
-        array = params.resolve(cm.NAME, cells.get(cm.NAME), cm.PARAMETERS)
-    except params.ParameterError as error:
-        raise ModelError(f"the Cm1 array's parameters: {error}") from None
+    if array is None:
+        try:
+            cells = params.read(ROOT / design.cells)
+            array = params.resolve(cm.NAME, cells.get(cm.NAME), cm.PARAMETERS)
+        except params.ParameterError as error:
+            raise ModelError(f"the Cm1 array's parameters: {error}") from None
     if set(design.capacitors) != {"cm2"}:
         raise ModelError("the model needs exactly the capacitor cm2 in the design")
     unit = tables.capacitor(section, condition.temperature, array["width"], array["length"])
@@ -647,6 +673,23 @@ def values(solution, rb, cm1, cm2, load):
         "Gg2": d["mc2"]["gm"],
         "Gg3": d["mg2"]["gm"],
     }
+    return check(chosen)
+
+
+# the model's capacitance at each node that carries a wiring allowance
+WIRED = {"v2": "Cp1", "v3": "Cp2", "out": "Cp3", "f1": "Cpf", "f2": "Ca1", "b": "Ca2"}
+
+
+def wired(values, allowance):
+    """the values with each node's wiring capacitance (F) added"""
+    unknown = sorted(set(allowance) - set(WIRED))
+    if unknown:
+        raise ModelError(f"no wiring allowance for node {', '.join(unknown)}; the nodes are {', '.join(WIRED)}")
+    chosen = dict(values)
+    for node, capacitance in allowance.items():
+        if not math.isfinite(capacitance) or capacitance < 0:
+            raise ModelError(f"the wiring allowance of {node} is {capacitance!r}")
+        chosen[WIRED[node]] += capacitance
     return check(chosen)
 
 

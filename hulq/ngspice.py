@@ -17,6 +17,20 @@ FAULT = re.compile(r"^\s*(error|fatal)\b|\bfailed\b|\baborted\b|timestep too sma
                    re.IGNORECASE)
 
 
+# ngspice falls back from one stepping method to the next on its own, and some mismatch samples at
+# -40 C reach their operating point only by source stepping, after warnings that gmin stepping
+# failed. those warnings are dropped where a later method completed, and only there.
+STEPPING = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed\s*$", re.MULTILINE)
+RECOVERED = re.compile(r"^Note: (True gmin|Source) stepping completed\s*$", re.MULTILINE)
+
+
+def without_recovered_stepping(output):
+    """ngspice's output less the gmin stepping warnings, where another method then completed"""
+    if RECOVERED.search(output):
+        return STEPPING.sub("", output)
+    return output
+
+
 def prepare(folder):
     """make a run folder with the kit's .spiceinit, held to one thread"""
     folder = Path(folder)
@@ -71,7 +85,7 @@ def run(deck, folder, figures):
 
     # ngspice exits 0 after most errors, so the log decides as much as the exit code
     try:
-        printed = parse(result.stdout + "\n" + result.stderr)
+        printed = parse(without_recovered_stepping(result.stdout + "\n" + result.stderr))
     except SimulationError as error:
         raise SimulationError(f"{deck.name}: {error}, see {log}") from None
     if result.returncode != 0:

@@ -112,9 +112,10 @@ def test_worst_of_nothing_fails():
 
 def test_branch_currents(first_cut):
     currents = bias.check_currents(first_cut)
-    assert currents["mnl"] == pytest.approx(15.0)
-    wrong = dataclasses.replace(first_cut, currents_ua={**first_cut.currents_ua, "tail": 5.0})
-    with pytest.raises(bias.BiasError, match="tail is 5 uA but mt's mirror ratio gives 4 uA"):
+    assert currents["mnl"] == pytest.approx(first_cut.currents_ua["output"])
+    tail = first_cut.currents_ua["tail"]
+    wrong = dataclasses.replace(first_cut, currents_ua={**first_cut.currents_ua, "tail": tail + 1})
+    with pytest.raises(bias.BiasError, match=f"tail is {tail + 1:g} uA but mt's mirror ratio gives {tail:g} uA"):
         bias.check_currents(wrong)
 
 
@@ -158,6 +159,6 @@ def test_report(capsys):
     text = capsys.readouterr().out
     for corner in ("tt", "ss", "ff"):
         assert f"{corner}, 27 C, 3.3 V, bias +0 %: Iq" in text
-    assert re.search(r"worst headroom over 135 conditions: mpg, -\d+ mV", text)
-    assert re.search(r"^mpg +-\d+ mV  \w+, -?\d+ C, [\d.]+ V, bias [+-]\d+ %  near the edge$", text,
+    assert re.search(r"worst headroom over 135 conditions: \w+, -?\d+ mV", text)
+    assert re.search(r"^mpg +-?\d+ mV  \w+, -?\d+ C, [\d.]+ V, bias [+-]\d+ %(  near the edge)?$", text,
                      re.MULTILINE)

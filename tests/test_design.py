@@ -42,8 +42,14 @@ def differences(reference, text):
             for name in names if expected.get(name) != rendered.get(name)]
 
 
-def test_design_gives_the_first_cut(first_cut):
-    assert differences(FIRST_CUT.read_text(), design.render(first_cut)) == []
+@pytest.fixture(scope="module")
+def hand_sized():
+    """the first cut, from which the sizing run started"""
+    return design.load(ROOT / "runs" / "clqc_size" / "first_cut.json")
+
+
+def test_design_gives_the_first_cut(hand_sized):
+    assert differences(FIRST_CUT.read_text(), design.render(hand_sized)) == []
 
 
 def test_committed_netlist_is_current(tmp_path, monkeypatch):
@@ -54,9 +60,9 @@ def test_committed_netlist_is_current(tmp_path, monkeypatch):
     assert output.read_text() == (ROOT / "cells" / "clqc.spice").read_text()
 
 
-def test_changed_width_is_caught(first_cut):
-    tail = replace(first_cut.devices["mt"], w=33.0)
-    changed = replace(first_cut, devices={**first_cut.devices, "mt": tail})
+def test_changed_width_is_caught(hand_sized):
+    tail = replace(hand_sized.devices["mt"], w=33.0)
+    changed = replace(hand_sized, devices={**hand_sized.devices, "mt": tail})
     found = differences(FIRST_CUT.read_text(), design.render(changed))
     assert len(found) == 1 and found[0].startswith("xmt:")
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from hulq import __main__ as cli
-from hulq import bench, bias, model
+from hulq import bench, bias, model, params
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -232,9 +232,12 @@ def test_unknown_corner_fails(solved_tables, first_cut):
 
 def test_compensation_against_the_plates(solved_tables, first_cut):
     cm1, cm2 = model.compensation(first_cut, solved_tables, model.AGREEMENT[0])
-    unit = 1.5e-15 * 26 * 26 + 40e-18 * 2 * (26 + 26)
-    assert cm1 == pytest.approx(9 * unit, rel=0.005)
-    assert cm2 == pytest.approx(1.5e-15 * 12.5 ** 2 + 40e-18 * 50, rel=0.005)
+    array = params.read(ROOT / first_cut.cells)["clqc_cm"]
+    side, count = array["width"], array["rows"] * array["columns"]
+    unit = 1.5e-15 * side * array["length"] + 40e-18 * 2 * (side + array["length"])
+    assert cm1 == pytest.approx(count * unit, rel=0.005)
+    plate = first_cut.capacitors["cm2"]
+    assert cm2 == pytest.approx(1.5e-15 * plate.w * plate.l + 40e-18 * 2 * (plate.w + plate.l), rel=0.005)
     slow, _ = model.compensation(first_cut, solved_tables, model.AGREEMENT[1])
     assert slow / cm1 == pytest.approx(1.1, rel=0.01)
 

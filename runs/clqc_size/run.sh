@@ -1,0 +1,54 @@
+#!/usr/bin/env bash
+# the sizing of the amplifier from the first cut: the sample ratios that the sizing settings
+# quote, then the sizing run itself, whose design and cells file are the committed ones
+set -euo pipefail
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+export PDK=ihp-sg13g2
+cd "$root"
+
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+
+.venv/bin/python - "$here" "$work" <<'PY'
+import statistics, sys
+from pathlib import Path
+from hulq import bias, design, gmid, mismatch, montecarlo
+
+here, work = Path(sys.argv[1]), Path(sys.argv[2])
+spec = "specs/clqc.toml"
+first = design.load(here / "first_cut.json")
+tables = gmid.Tables("build/gmid", gmid.settings(spec))
+pelgrom = mismatch.coefficients(spec)
+sizes = bias.geometries(first)
+design.write(first, work / "clqc.spice")
+
+# sigma of the sign-off's 40 seeds over the coefficients' sigma, at each sampled row's worst
+# condition of the first cut
+lines = ["row condition model_mean model_sigma seeds_mean seeds_sigma ratio"]
+for row, condition, index in (("iq_mismatch", bias.Condition("tt", -40, 3.0, 0.15), 0),
+                              ("offset", bias.Condition("tt", 125, 3.6, 0.0), 1)):
+    solution = bias.solve(first, tables, condition, 0.0)
+    if row == "iq_mismatch":
+        mean, sigma = solution.iq_ua, mismatch.iq_sigma_ua(solution, sizes, pelgrom)
+    else:
+        mean, sigma = solution.vos_mv, mismatch.offset_sigma_mv(solution, sizes, pelgrom)
+    found = montecarlo.dc_samples(work / "clqc.spice", condition.corner, condition.temperature, condition.vdd,
+                                  condition.ibias_tol, range(1, 41), work / row, 2)[index]
+    lines.append(f"{row} {condition.label.replace(' ', '')} {mean:.3f} {sigma:.3f} {statistics.mean(found):.3f} "
+                 f"{statistics.stdev(found):.3f} {statistics.stdev(found) / sigma:.3f}")
+(here / "ratios.txt").write_text(
+    "sample ratios of the first cut (runs/clqc_size/first_cut.json): the model's mean and the sigma\n"
+    "of its Pelgrom coefficients against 40 fixed seeds (1 to 40) of benches/dc.sp, made by run.sh\n\n"
+    + "\n".join(lines) + "\n")
+
+PY
+
+.venv/bin/python -m hulq size specs/clqc.toml --design runs/clqc_size/first_cut.json --folder "$work/size" \
+    --write-design designs/clqc.json --write-cells specs/cells.toml
+cp "$work/size/report.txt" "$here/report.txt"
+.venv/bin/python -m hulq netlist designs/clqc.json --output cells/clqc.spice
+
+# the rows of the sized design, measured by the sign-off on the schematic
+signoff run signoff/clqc.toml --only spec
+cp build/signoff/clqc/spec/table.md "$here/table.md"

@@ -1,0 +1,3 @@
+kit = "ihp-sg13g2"
+[size
+seed = 16

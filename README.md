@@ -15,8 +15,8 @@ Two commands do all set-up on a fresh machine, from the root of a clone:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: makes the Python environment in .venv, builds the layouts (build/gds/) and schematics (cells/) of the central cells, renders the amplifier's netlist from its design file and sweeps the gm/ID tables (build/gmid/, about 6 minutes on two cores) |
-| `make test` | the same build, then the tests (pytest) and the sign-off run, and last the pending list |
+| `make` | the main job: makes the Python environment in .venv, builds the layouts (build/gds/) and schematics (cells/) of the central cells, renders the amplifier's netlist from its design file, sweeps the gm/ID tables (build/gmid/, about 6 minutes on two cores) and runs the sizing again into build/size/ |
+| `make test` | the build without the sizing, then the tests (pytest) and the sign-off run, and last the pending list |
 
 Both need `PDK_ROOT` to point at the folder that holds ihp-sg13g2. The Makefile sets
 `PDK=ihp-sg13g2` itself.
@@ -79,6 +79,14 @@ model of hulq/model.py and prints GBW, the margins, the pole, zero and Q placeme
 damped closed-loop pair at 10 pF, 100 pF and 1 nF for tt, ss and ff. The tables also hold the
 cap_cmim plates of every capacitor corner, from which the model takes Cm1 and Cm2.
 doc/clqc.rst describes all three.
+
+`python -m hulq size specs/clqc.toml` sizes the amplifier with Optuna against the design targets
+of specs/clqc.toml, scoring every trial with the model at every corner, temperature, supply,
+bias tolerance and load of the binding rows, and checking the best trial of each round in
+ngspice. It writes a design only where every target is met, and prints and writes its report
+under build/size/. designs/clqc.json is the result of the run in runs/clqc_size, and its
+sizing record names the seed, the trials and the ngspice runs. CI builds from the committed
+design and never sizes.
 
 ## Repository
 

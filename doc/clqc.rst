@@ -84,6 +84,7 @@ Ports
 Devices
 -------
 
+The table holds the first cut, before the sizing, whose changes are listed under Sizing.
 Drain currents are the operating point of the unity-gain buffer with the input at VDD/2 at tt,
 27 C, 3.3 V and nominal bias, from the run of runs/clqc_loop (devices.txt). W is the total
 width over all fingers.
@@ -672,6 +673,9 @@ loop figures at 10 pF, 100 pF and 1 nF, and tt at nominal bias for the offset. E
 50 fF at the output). A trial misses where a row falls short of its target at any condition,
 where a device comes closer to the edge of saturation than the sizing margin, where a
 closed-loop pole lies in the right half plane, or where a closed-loop pair is damped under 0.1.
+A trial that meets every target is scored again four times, with Gma2 and the capacitances of
+the current-buffer nodes f2 and b moved by 20 % either way, and it meets a target only where
+all five scores meet it.
 The quiescent current with mismatch adds three sigma, worked out from the Pelgrom coefficients
 of [mismatch] through the mirrors that carry every branch to vss, times the ratio of
 [size.sample_ratio]. The offset adds three sigma of the pair, the sinks and the mirrors referred
@@ -684,7 +688,8 @@ and where ngspice reads a figure worse than the model the difference is added to
 condition's target for the later rounds. The candidate written is the best that ngspice passed
 and that still meets every target under the last corrections. Its offset and quiescent current
 with mismatch are then run with the sign-off's 40 seeds at the model's worst condition of each,
-and the design is written only where they meet their targets.
+and the design is written only where they meet their targets. Where they miss, the next
+candidate that ngspice passed is tried, and no more than two are.
 
 .. list-table:: Targets of the sizing
    :header-rows: 1
@@ -726,7 +731,7 @@ and the design is written only where they meet their targets.
 The sampled rows keep a small guard band, because the final candidate runs the same seeds as
 the sign-off and the layout adds little at DC. The sizing margin from the edge of saturation is
 0 V, not the bias report's 50 mV, because the cascode bias is a drop across rb and moves with
-the passive corner. At 125 C with the crossed corners the sized design keeps 13 mV
+the passive corner. The sized design keeps 0.1 mV at worst, at ff with the wcs passives, 125 C
 (runs/clqc_size, report.txt), which is the listed miss hulq:miss:saturation_margin.
 
 The Pelgrom coefficients come from one fixed-seed run of 400 unit devices of each type at two
@@ -738,10 +743,11 @@ samples (2.51 uA, runs/clqc_pelgrom iq_samples.txt), and the sign-off's 40 seeds
 times as much. For the offset the 40 seeds read 0.947 times the model's sigma (runs/clqc_size,
 ratios.txt).
 
-The committed design comes from the run of runs/clqc_size/run.sh (report.txt). The run wrote
-into a scratch folder, and its design and Cm1 side were copied into designs/clqc.json and
-specs/cells.toml with the cells file named as specs/cells.toml, so the command in the design's
-sizing record names the scratch paths. ``make`` runs the same sizing again into build/size.
+The committed design comes from the sizing command of runs/clqc_size/run.sh, which wrote
+designs/clqc.json and the Cm1 side in specs/cells.toml (report.txt). The steps of run.sh were run
+one at a time: the sample ratios, the sizing, the list of changes (changes.txt) and a whole
+``signoff run signoff/clqc.toml``, whose table is kept as table.md. ``make`` runs the same sizing
+again into build/size. The sizing took about 40 minutes on seven model workers.
 
 .. list-table:: The committed sizing run (runs/clqc_size, report.txt)
    :header-rows: 1
@@ -749,30 +755,77 @@ sizing record names the scratch paths. ``make`` runs the same sizing again into 
    * - figure
      - value
    * - seed, rounds, trials
-     - 16, 4, 800
+     - 16, 4, 1200
    * - ngspice runs inside the loop
-     - 119 (39 checks in three rounds and 80 samples)
+     - 119 (39 checks in rounds 2 to 4 and 80 samples)
    * - model's worst-case figure of merit
-     - 14.47 MHz pF/uA (first cut 12.05)
-   * - sign-off's worst-case figure of merit on the schematic
-     - 14.24 MHz pF/uA (goal fom_worst)
+     - 14.62 MHz pF/uA (first cut 12.05)
    * - offset, 40 seeds at tt, 125 C, 3.6 V
-     - 6.83 mV (mean -0.53, sigma 2.10)
+     - 6.36 mV (mean -0.47, sigma 1.96)
    * - iq_mismatch, 40 seeds at tt, -40 C, 3.0 V, bias high
-     - 37.56 uA (mean 30.46, sigma 2.37)
+     - 38.69 uA (mean 31.59, sigma 2.37)
 
-Every round that found a candidate passed ngspice at every condition it checked. The first
-round found no trial that met every target, and its report names the saturation margin of the
-closest trial. The figure of merit falls short of the aim of 25 MHz pF/uA. The output stage
-went from 15 to 10.5 uA to bring the quiescent current with mismatch under its target, and the
-worst GBW at 1 nF, at ss, 125 C with the bias low, stays at the target, so the figure of merit
-is held by the Iq spent in the bias and damping branches that the space leaves alone.
+The first round found no trial that met every target, and its report names the saturation
+margin of the closest trial. The best trial of round 2 missed the GBW target at ss, 125 C, bias
+low, by 0.7 % in ngspice, and its shortfall became a correction. The best trials of rounds 3
+and 4 passed every check, and the last of them was written. The changes from the first cut are
+these (changes.txt): the tail from 4 to 5.5 uA with the sinks at 5.5 uA, the damping current
+from 2 to 1.5 uA, the output stage from 15 to 10.5 uA (mnl 14 fingers), mp1a and mp1b at one
+finger, mc1 and mc2 at five fingers, the damping mirror at 0.5 um with its cascodes at seven
+fingers, Cm2 at 13.5 um and the Cm1 units at 28 um (10.6 pF).
+
+.. list-table:: The sized design on the schematic (``signoff run``, runs/clqc_size, table.md)
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+   * - dc_gain
+     - 90 dB
+     - 141.4 dB
+   * - gbw_1n
+     - 0.4 MHz
+     - 0.452 MHz
+   * - pm_10p
+     - 40 deg
+     - 103.5 deg
+   * - pm_1n
+     - 40 deg
+     - 48.5 deg
+   * - slew_1n
+     - 0.15 V/us
+     - 0.872 V/us
+   * - iq
+     - 40 uA
+     - 32.13 uA
+   * - offset
+     - 8 mV
+     - -6.36 mV
+   * - settled
+     - settled
+     - settled at every condition
+   * - cl_peak
+     - 0 dB
+     - -2.24 dB
+   * - iq_mismatch
+     - 40 uA
+     - 38.69 uA
+   * - fom_worst (goal, no bound)
+     - none
+     - 14.08 MHz pF/uA
+
+The figure of merit falls short of the aim of 25 MHz pF/uA. The worst GBW at 1 nF lies at ss,
+125 C with the bias low, about two fifths under its value at tt, 27 C in the model (0.467 against
+0.749 MHz). The quiescent current with
+mismatch holds the output stage, and the bias and damping branches, which the space leaves
+alone or can only shrink a little, take a fixed share of the current. The sign-off's GBW is read
+without the wiring allowance.
 
 Measured rows
 -------------
 
-The rows below were measured on the schematic by ``signoff run signoff/clqc.toml --only spec``
-from runs/clqc_loop/run.sh, whose table is kept in runs/clqc_loop/table.md. Every binding row,
+The rows below are those of the first cut, before the sizing. They were measured on the
+schematic by ``signoff run signoff/clqc.toml --only spec`` from runs/clqc_loop/run.sh, whose table is kept in runs/clqc_loop/table.md. Every binding row,
 both rows of the project's own and every stretch row of the loop bench is met on the schematic.
 None is met after extraction, because the amplifier has no layout yet.
 

@@ -401,8 +401,8 @@ Review of the sizing step
 The sizing step (hulq/size.py, hulq/mismatch.py and the settings it reads) was reviewed by a
 reviewer who saw only the requirements of the step and the change, before the committed sizing
 run. The reviewer read the code and ran the model and the bias solve on the first cut, and ran
-no ngspice. Findings G1 to G3 and G6 were fixed before the committed run. G2 was fixed in part,
-and G4, G5, G7 and G8 are taken as described below.
+no ngspice. Findings G1, G3, G6, G7 and G8 were fixed before the committed run, G2 and G5 in
+part, and G4 stands as a listed miss.
 
 .. list-table::
    :header-rows: 1
@@ -444,7 +444,7 @@ and G4, G5, G7 and G8 are taken as described below.
        The bias solve agrees with ngspice within 10 mV, and md, mpg and mpg2 set the damping
        of the near-axis pair.
      - medium
-     - None in this step. The sized design keeps 13 mV at ss with the bcs passives, 125 C
+     - None in this step. The sized design keeps 0.1 mV at ff with the wcs passives, 125 C
        (runs/clqc_size, report.txt), because the cascode bias is a drop across rb that moves
        with the passive corner. A cascode bias that tracks the sinks belongs to the bias
        generator's step. A scan of rb and the cascode and output lengths was tried and not
@@ -456,8 +456,9 @@ and G4, G5, G7 and G8 are taken as described below.
        next candidate.
      - medium
      - The final candidate's 40 seeds are run at the model's worst condition of each sampled
-       row, and sign-off measures every condition. No fallback was built, to keep the ngspice
-       runs near the count of the plan.
+       row, and sign-off measures every condition. Where the samples miss, the next candidate
+       that ngspice passed is tried, and no more than two are, to keep the ngspice runs near
+       the count of the plan. The ratios stay those of the first cut.
      - The sign-off rows offset and iq_mismatch.
    * - G6
      - A garbled Pelgrom coefficient passed the settings and killed the model workers, and a
@@ -474,9 +475,14 @@ and G4, G5, G7 and G8 are taken as described below.
        unknown keys of [size.targets] and [size.sample_ratio] were ignored.
      - medium
      - Every wiring node must be given, unknown keys are refused, and the worst-case figure of
-       merit is computed as a [[goal]]. The 20 % check is not built.
-     - test_a_bad_setting_is_refused_before_any_worker_starts. Pending:
-       hulq:miss:sizing_spread_check.
+       merit is computed as a [[goal]]. A trial that meets every target is scored again with
+       Gma2 and the capacitances at f2 and b at 0.8 and 1.2 times, and meets a target only
+       where all four spreads meet it too. The design sized before this fix missed the damping
+       floor and the closed-loop peak target in three of the four spreads, so the sizing was
+       run again.
+     - test_a_bad_setting_is_refused_before_any_worker_starts,
+       test_a_spread_that_misses_takes_the_trial_out and
+       test_the_spreads_move_gma2_and_both_buffer_nodes_both_ways.
    * - G8
      - ``make`` sized from the committed design, so it followed another search than the
        recorded run.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, model
+from . import bench, model, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 LOOP = ROOT / "benches" / "loop.sp"
@@ -76,15 +76,9 @@ def measure(condition, load, folder, cells=None):
 
 def read_crossings(path):
     """the bench's 0 dB crossings with their margins, from its written loop gain"""
-    path = Path(path)
-    if not path.is_file():
-        raise AgreementError(f"{path}: the bench wrote no loop gain")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise AgreementError(f"{path}: cannot be read ({error})") from None
-    if data.shape[1] != 4 or len(data) < 2:
-        raise AgreementError(f"{path}: not four columns of frequency, gain, frequency and phase")
+    data = ngspice.columns(path, 4, "frequency, gain, frequency and phase", AgreementError)
+    if len(data) < 2:
+        raise AgreementError(f"{path}: fewer than two points of loop gain")
     try:
         unity, _ = model.margins(data[:, 0], data[:, 1], data[:, 3])
     except model.ModelError as error:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, bias, gmid, kit, model
+from . import bench, bias, gmid, kit, model, ngspice
 from . import design as designs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -196,15 +196,7 @@ def least_damped(hz, response, band=None):
 
 def read(path, points=None):
     """frequencies and the complex response from the bench's wrdata file"""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: the bench wrote no response")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise FitError(f"{path}: cannot be read ({error})") from None
-    if data.shape[1] != 3:
-        raise FitError(f"{path}: not three columns of frequency, real and imaginary part")
+    data = ngspice.columns(path, 3, "frequency, real and imaginary part", FitError)
     if points is not None and len(data) != points:
         raise FitError(f"{path}: {len(data)} rows where the bench swept {points:g} points")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]

@@ -4,6 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from . import kit
 
 
@@ -102,3 +104,18 @@ def simulate(text, folder, figures, name="bench.sp"):
     deck = folder / name
     deck.write_text(text)
     return run(deck, folder, figures)
+
+
+def columns(path, count, what, error=SimulationError):
+    """the columns of a file that a deck wrote with wrdata, as a two-dimensional array"""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: the bench wrote no {what}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as problem:
+        raise error(f"{path}: cannot be read ({problem})") from None
+    if data.shape[1] != count:
+        raise error(f"{path}: not {count} columns of {what}")
+    return data
+

@@ -406,9 +406,10 @@ def crossed_tables(tables):
     return view
 
 
-def evaluate(design, array, tables, key, loads, settings, pelgrom):
+def evaluate(design, array, tables, key, loads, settings, pelgrom, spread=None):
     """the model's raw figures at one condition: the operating point's figures, the loop's at
-    each load with the wiring allowance, and the mismatch spreads where a sampled row needs them"""
+    each load with the wiring allowance, and the mismatch spreads where a sampled row needs them.
+    spread scales some of the model's parameters by a factor each."""
     condition = _condition(key)
     try:
         solution = bias.solve(design, tables, condition, settings.margin)
@@ -425,6 +426,8 @@ def evaluate(design, array, tables, key, loads, settings, pelgrom):
             raw["vos_sigma"] = mismatch.offset_sigma_mv(solution, sizes, pelgrom)
         for load in loads:
             values = model.wired(model.values(solution, rb, cm1, cm2, model.LOADS[load]), settings.wiring)
+            for name, factor in (spread or {}).items():
+                values[name] *= factor
             figures = model.Loop(values).figures(None, settings.per_decade)
             raw["loads"][load] = {
                 "gain_db": figures.gain_db, "gbw_mhz": figures.gbw_mhz, "pm_deg": figures.pm_deg,
@@ -514,13 +517,13 @@ def _setup(tables_folder, spec_path, chosen, cache):
 
 
 def _work(job):
-    data, side, keys = job
+    data, side, keys, spread = job
     design = designs.resolve(Path("trial"), data)
     base = _STATE["cells"]
     array = {**base, "width": side, "length": side}
     loads = _STATE["loads"]
     return {key: evaluate(design, array, _STATE["tables"], key, loads[key], _STATE["settings"],
-                          _STATE["pelgrom"]) for key in keys}
+                          _STATE["pelgrom"], spread) for key in keys}
 
 
 def _serve(connection, tables_folder, spec_path, chosen, cells, loads, cache):
@@ -561,16 +564,16 @@ class Evaluator:
             process.start()
             self.workers.append((process, parent))
 
-    def run(self, data, side, keys=None):
+    def run(self, data, side, keys=None, spread=None):
         keys = self.keys if keys is None else keys
         if not self.workers:
-            return _work((data, side, keys))
+            return _work((data, side, keys, spread))
         shares = {}
         for key in keys:
             group = (CROSSED.get(key[0], (key[0],))[0], key[1])
             shares.setdefault(self.owner[group], []).append(key)
         for index, share in shares.items():
-            self.workers[index][1].send((data, side, share))
+            self.workers[index][1].send((data, side, share, spread))
         raw = {}
         for index in shares:
             status, result = self.workers[index][1].recv()
@@ -584,6 +587,25 @@ class Evaluator:
             connection.send(None)
             process.join()
         self.workers = []
+
+
+# the chosen design again with the current buffers moved: Gma2 and the capacitances at the
+# sources of mc2 (f2) and mg2 (b), each by 20 % either way
+SPREADS = tuple({"Gma2": gain, "Ca1": capacitance, "Ca2": capacitance}
+                for gain in (0.8, 1.2) for capacitance in (0.8, 1.2))
+
+
+def spread_lines(search, item):
+    """the report's lines on the chosen design with the current buffers spread"""
+    lines = []
+    for spread, raw in zip(SPREADS, item.spreads):
+        result = score(raw, search.settings, search.corrections)
+        name = ", ".join(f"{key} x{value:g}" for key, value in spread.items())
+        misses = [row for row, value in result.violations.items() if value > 0]
+        lines.append(f"  {name}: " + ("misses " + ", ".join(misses) if misses else "meets every target")
+                     + f"; least damping {result.worst['settled']['value']:.3f}, worst cl_peak "
+                       f"{result.worst['cl_peak']['value']:.2f} dB")
+    return lines
 
 
 # ngspice at the conditions that the model ranks worst
@@ -689,6 +711,8 @@ def compare(settings, raw, measured, kind, key, load, corrections):
 # samples, run once on the final candidate with the sign-off's seeds
 
 SAMPLE_SEEDS = 40
+# candidates whose samples are run before the run gives up
+FINAL_CANDIDATES = 2
 
 
 def sampled(settings, raw, cells, folder, counter):
@@ -729,6 +753,7 @@ class Trial:
     side: float
     raw: dict
     complete: bool
+    spreads: list = field(default_factory=list)
 
 
 @dataclass
@@ -768,24 +793,39 @@ class Search:
         else:
             raw = self.evaluator.run(data, side)
         result = score(raw, self.settings, self.corrections, complete)
+        item = Trial(trial.number, point, data, side, raw, complete)
         if complete:
             self._screen_with(result)
+        if result.feasible:
+            # a trial that meets every target is scored again with the current buffers spread,
+            # and its shortfall is the worst of the five
+            item.spreads = [self.evaluator.run(data, side, spread=spread) for spread in SPREADS]
+            result = self.judge(item)
         for row in self.settings.rows:
             trial.set_constraint(row.name, result.violations[row.name])
         self.study.tell(trial, result.fom)
-        self.trials[trial.number] = Trial(trial.number, point, data, side, raw, complete)
+        self.trials[trial.number] = item
+        return result
+
+    def judge(self, item):
+        """a trial's score, each row's shortfall the worst of the design as drawn and of its
+        spreads where those were scored"""
+        result = score(item.raw, self.settings, self.corrections, item.complete)
+        for raw in item.spreads:
+            other = score(raw, self.settings, self.corrections)
+            for row, value in other.violations.items():
+                result.violations[row] = max(result.violations[row], value)
         return result
 
     def best(self):
-        """the complete trial of the highest figure of merit that meets every target under
-        today's corrections"""
+        """the trial of the highest figure of merit that meets every target, as drawn and with
+        its current buffers spread, under today's corrections"""
         chosen = None
         for item in self.trials.values():
-            if not item.complete:
-                continue
-            result = score(item.raw, self.settings, self.corrections)
-            if result.feasible and (chosen is None or result.fom > chosen[1].fom):
-                chosen = (item, result)
+            if item.complete and item.spreads:
+                result = self.judge(item)
+                if result.feasible and (chosen is None or result.fom > chosen[1].fom):
+                    chosen = (item, result)
         return chosen
 
 
@@ -843,12 +883,15 @@ def closest(search):
     complete = [item for item in search.trials.values() if item.complete]
     if not complete:
         return ["  no trial was scored at every condition"]
-    results = [(score(item.raw, search.settings, search.corrections), item) for item in complete]
-    result, item = min(results, key=lambda pair: sum(max(value, 0.0) for value in pair[0].violations.values()))
+    results = [(search.judge(item), item) for item in complete]
+    result, item = min(results, key=lambda pair: (sum(max(value, 0.0) for value in pair[0].violations.values()),
+                                                  pair[1].number))
     lines = [f"  trial {item.number}:"]
-    for line in worst_lines(result, search.settings):
+    for line in worst_lines(score(item.raw, search.settings, search.corrections), search.settings):
         if line.endswith("missed"):
             lines.append(line)
+    if item.spreads:
+        lines += spread_lines(search, item)
     errors = sorted({entry["error"] for entry in item.raw.values() if "error" in entry})
     lines += [f"  no operating point: {error}" for error in errors[:3]]
     return lines
@@ -894,7 +937,9 @@ def run(spec_path, design_path, tables_folder, folder, log=print, chosen=None):
                 report += closest(search)
                 continue
             item, result = best
-            report.append(f"  best trial {item.number}, figure of merit {result.fom:.2f}")
+            report.append(f"  best trial {item.number}, figure of merit {result.fom:.2f}, with the current "
+                          "buffers spread:")
+            report += spread_lines(search, item)
             lines, missed = verify(search, item, folder / f"round_{number}")
             report += lines
             if missed:
@@ -909,20 +954,24 @@ def run(spec_path, design_path, tables_folder, folder, log=print, chosen=None):
             report += ["", "no candidate met every target in ngspice: " + ("; ".join(stopped) or "none was found")]
             return report, None, None
         standing = [(fom, number) for fom, number in verified
-                    if score(search.trials[number].raw, chosen, search.corrections).feasible]
+                    if search.judge(search.trials[number]).feasible]
         if not standing:
             report += ["", "no candidate that ngspice passed still meets every target under the last corrections"]
             return report, None, None
-        _, number = max(standing)
-        item = search.trials[number]
-        result = score(item.raw, chosen, {})
-        cells = netlists(item.data, item.side, search.cells, folder / "final" / "netlist")
-        samples, lines, missed = sampled(chosen, item.raw, cells, folder / "final", search.runs)
-        report += ["", f"final candidate: trial {number}, figure of merit {result.fom:.2f}", "sampled rows:"] + lines
+        # the sampled rows on the best candidate, and on the next where they miss
+        for _, number in sorted(set(standing), reverse=True)[:FINAL_CANDIDATES]:
+            item = search.trials[number]
+            result = score(item.raw, chosen, {})
+            cells = netlists(item.data, item.side, search.cells, folder / f"final_{number}" / "netlist")
+            samples, lines, missed = sampled(chosen, item.raw, cells, folder / f"final_{number}", search.runs)
+            report += ["", f"final candidate: trial {number}, figure of merit {result.fom:.2f}", "sampled rows:"] + lines
+            if not missed:
+                break
+            report.append("  the sampled rows miss: " + "; ".join(missed))
         report += ["worst figures of the model over every condition:"] + worst_lines(result, chosen)
         report.append(f"ngspice runs inside the loop: {len(search.runs)}")
         if missed:
-            report += ["", "not written; the sampled rows miss: " + "; ".join(missed)]
+            report += ["", "not written; the sampled rows miss on every candidate tried"]
             return report, None, None
         worst = {row.name: (samples[row.name]["value"] if row.sigma else result.worst[row.name]["value"])
                  for row in chosen.rows}

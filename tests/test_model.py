@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from hulq import __main__ as cli
-from hulq import bench, bias, model, params
+from hulq import bench, bias, design, model, params
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -120,10 +120,12 @@ def test_closed_loop_pair_against_a_fit(tmp_path, nominal):
     assert fitted == pytest.approx(pair.damping, rel=0.1)
 
 
-def test_least_damped_pair_of_the_first_cut(nominal):
+def test_least_damped_pair_of_the_first_cut(solved_tables):
     # a fit of the first cut's closed loop found this pair near 30 MHz damped at 0.13 to 0.16
     # (design review, E2)
-    pair = nominal["10p"].figures.least
+    first = design.load(ROOT / "runs" / "clqc_size" / "first_cut.json")
+    item, = model.predict(first, solved_tables, model.AGREEMENT[0], ["10p"], 0.1)
+    pair = item.figures.least
     assert 25e6 < pair.hz < 40e6
     assert 0.10 < pair.damping < 0.20
 

@@ -244,19 +244,24 @@ def test_more_capacitance_at_v2_lowers_the_100p_margin(chosen, solved_tables):
 # the search
 
 def test_the_same_seed_gives_the_same_trials(chosen):
-    keys = (TT, SS, ("tt", -40.0, 3.0, 0.15), ("ff", -40.0, 3.6, 0.15))
-    settings = dataclasses.replace(only(chosen, keys), workers=1)
+    """past the first cut and its neighbours, where the sampler draws its own points"""
+    settings = dataclasses.replace(only(chosen, (TT,)), workers=1)
+    first = json.loads((ROOT / "runs" / "clqc_size" / "first_cut.json").read_text())
+    array = params.resolve(cm.NAME, params.read(ROOT / first["cells"])[cm.NAME], cm.PARAMETERS)
+    count = len(size.neighbours(size.point_of(first, array))) + 5
     found = []
     for _ in range(2):
-        search = size.start(SPEC, ROOT / "designs" / "clqc.json", ROOT / "build" / "gmid", log=lambda line: None,
-                            chosen=settings)
+        search = size.start(SPEC, ROOT / "runs" / "clqc_size" / "first_cut.json", ROOT / "build" / "gmid",
+                            log=lambda line: None, chosen=settings)
         try:
-            scores = [search.one() for _ in range(4)]
+            scores = [search.one() for _ in range(count)]
         finally:
             search.evaluator.close()
         found.append(([item.point for item in search.trials.values()], [item.fom for item in scores]))
     assert found[0] == found[1]
-    assert len({json.dumps(point, sort_keys=True) for point in found[0][0]}) > 1
+    drawn = [json.dumps(point, sort_keys=True) for point in found[0][0][-5:]]
+    neighbours = {json.dumps(point, sort_keys=True) for point in found[0][0][:-5]}
+    assert len(set(drawn)) > 1 and not set(drawn) <= neighbours
 
 
 def test_the_fault_build_never_sizes():
@@ -310,3 +315,31 @@ def test_a_bad_setting_is_refused_before_any_worker_starts(tmp_path, edit, messa
     path.write_text(text.replace(edit[0], edit[1], 1))
     with pytest.raises(size.SizingError, match=message):
         size.settings(path)
+
+
+# the current buffers spread
+
+def test_a_spread_that_misses_takes_the_trial_out(chosen):
+    settings = only(chosen, (TT, SS))
+    drawn = {TT: entry(), SS: entry()}
+    spread = {TT: entry(damping=0.05), SS: entry()}
+    search = size.Search(settings, evaluator=None, base=None, cells=None, study=None)
+    for order in ([drawn, spread], [spread, drawn]):
+        item = size.Trial(0, {}, {}, 0.0, order[0], True, spreads=[order[1]])
+        result = search.judge(item)
+        assert result.violations["settled"] > 0
+        assert not result.feasible
+    search.trials[0] = size.Trial(0, {}, {}, 0.0, drawn, True, spreads=[spread])
+    search.trials[1] = size.Trial(1, {}, {}, 0.0, {TT: entry(gbw=0.46), SS: entry(gbw=0.46)}, True,
+                                  spreads=[{TT: entry(gbw=0.46), SS: entry(gbw=0.46)}])
+    best, _ = search.best()
+    assert best.number == 1
+
+
+def test_the_spreads_move_gma2_and_both_buffer_nodes_both_ways():
+    assert len(size.SPREADS) == 4
+    for spread in size.SPREADS:
+        assert set(spread) == {"Gma2", "Ca1", "Ca2"}
+        assert spread["Ca1"] == spread["Ca2"]
+    assert {(spread["Gma2"], spread["Ca1"]) for spread in size.SPREADS} == {(0.8, 0.8), (0.8, 1.2), (1.2, 0.8),
+                                                                            (1.2, 1.2)}

@@ -44,9 +44,31 @@ for row, condition, index in (("iq_mismatch", bias.Condition("tt", -40, 3.0, 0.1
 
 PY
 
-.venv/bin/python -m hulq size specs/clqc.toml --design runs/clqc_size/first_cut.json --folder "$work/size" \
-    --write-design designs/clqc.json --write-cells specs/cells.toml
-cp "$work/size/report.txt" "$here/report.txt"
+.venv/bin/python -m hulq size specs/clqc.toml --design runs/clqc_size/first_cut.json --folder build/clqc_size \
+    --write-design designs/clqc.json --write-cells specs/cells.toml --workers 7
+cp build/clqc_size/report.txt "$here/report.txt"
+
+# what the sizing changed from the first cut
+.venv/bin/python - "$here" <<'PY'
+import json, sys
+from pathlib import Path
+here = Path(sys.argv[1])
+first = json.loads((here / "first_cut.json").read_text())
+sized = json.loads(Path("designs/clqc.json").read_text())
+lines = ["part first_cut sized"]
+for group in ("currents_ua", "devices", "resistors", "capacitors"):
+    for name, value in sized[group].items():
+        if first[group][name] != value:
+            show = (lambda item: f"{item:g}" if not isinstance(item, dict) else
+                    "/".join(f"{item[key]:g}" for key in ("w", "l", "ng") if key in item))
+            lines.append(f"{group}.{name} {show(first[group][name])} {show(value)}")
+for key in ("width", "length"):
+    lines.append(f"clqc_cm.{key} " + " ".join(
+        next(line.split("=")[1].strip() for line in Path(path).read_text().splitlines() if line.startswith(key))
+        for path in (here / "first_cut_cells.toml", "specs/cells.toml")))
+(here / "changes.txt").write_text("the sized design against the first cut (devices as W/L/fingers in um), made by run.sh\n\n"
+                                  + "\n".join(lines) + "\n")
+PY
 .venv/bin/python -m hulq netlist designs/clqc.json --output cells/clqc.spice
 
 # the rows of the sized design, measured by the sign-off on the schematic

@@ -57,6 +57,10 @@ measures its rows on the schematic. Its page is doc/clqc.rst.
 | dc | benches/dc.sp | iq_ua, vos_mv |
 | slew | benches/slew.sp | rise_v_per_us, fall_v_per_us, avg_v_per_us |
 | loop | benches/loop.sp | gain_db, gbw_mhz, pm_deg, gain_margin_db, peak_db, cl_peak_db, settled, step_end_pct, step_late_pct, step_growth |
+| closed | benches/closed.sp | the closed-loop response at 10 pF, written out for the fit of hulq/closedfit.py; not a sign-off bench |
+
+benches/pelgrom.sp.j2 is the template of the unit-device sample run from which hulq/pelgrom.py
+takes the Pelgrom coefficients of [mismatch] in specs/clqc.toml (runs/clqc_pelgrom).
 
 The decks include the cells and the kit's typical sections, so each one also runs by hand from
 benches/ with the kit's .spiceinit beside it. The tests run them through hulq.bench, which sets

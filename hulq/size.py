@@ -12,7 +12,7 @@ from pathlib import Path
 
 import optuna
 
-from . import bench, bias, gmid, mismatch, model, ngspice, params
+from . import bench, bias, gmid, mismatch, model, montecarlo, ngspice, params
 from . import design as designs
 from .cells import cm
 
@@ -392,8 +392,7 @@ def _condition(key):
 
 
 def label(key):
-    corner, temperature, vdd, tolerance = key
-    return f"{corner}, {temperature:g} C, {vdd:g} V, bias {tolerance * 100:+.0f} %"
+    return _condition(key).label
 
 
 def crossed_tables(tables):
@@ -639,7 +638,7 @@ def netlists(data, side, cells, folder, wiring=None):
     return {"clqc": amplifier, "clqc_cm": capacitor}
 
 
-def simulate(kind, key, load, cells, folder, seed=None):
+def simulate(kind, key, load, cells, folder):
     deck, figures = RUNS[kind]
     corner, temperature, vdd, tolerance = key
     process, passive = CROSSED.get(corner, (corner, None))
@@ -647,12 +646,8 @@ def simulate(kind, key, load, cells, folder, seed=None):
     parameters = {"vdd": vdd, "ibias_tol": tolerance}
     if load:
         parameters["cload"] = load
-    if seed is not None:
-        sections = {"MOShv": f"mos_{process}_mismatch", "RES": "res_typ_mismatch", "CAP": "cap_typ_mismatch"}
     text = bench.render(BENCHES / deck, corner=process, temperature=temperature, parameters=parameters,
                         cells=cells, sections=sections)
-    if seed is not None:
-        text = re.sub(r"^\.end\s*$", f".option seed={seed}\n.end", text, flags=re.MULTILINE)
     return ngspice.simulate(text, folder, figures, name=deck)
 
 
@@ -716,7 +711,8 @@ FINAL_CANDIDATES = 2
 
 
 def sampled(settings, raw, cells, folder, counter):
-    """each sampled row at the condition the model ranks worst, from 40 fixed seeds"""
+    """each sampled row at the condition the model ranks worst, from 40 fixed seeds. the dc bench
+    takes the amplifier alone, since Cm1 and the wiring carry no current there."""
     results, lines, missed = {}, [], []
     for row in settings.rows:
         if not row.sigma:
@@ -724,12 +720,12 @@ def sampled(settings, raw, cells, folder, counter):
         ratio = settings.ratios[row.name]
         key = max(row.conditions, key=lambda key: _shortfall(row, FIGURES[row.figure](raw[key], None, ratio),
                                                               row.target))
-        name = row.figure.split(".")[1]
-        values = []
-        for seed in range(1, SAMPLE_SEEDS + 1):
-            measured = simulate("dc", key, None, cells, Path(folder) / f"{row.name}_{seed}", seed)
-            counter.append(("dc", key, None, seed))
-            values.append(measured[name])
+        seeds = range(1, SAMPLE_SEEDS + 1)
+        corner, temperature, vdd, tolerance = key
+        iq, vos = montecarlo.dc_samples(cells["clqc"], corner, temperature, vdd, tolerance, seeds,
+                                        Path(folder) / row.name, settings.workers)
+        counter += [("dc", key, None, seed) for seed in seeds]
+        values = vos if row.figure == "dc.vos_mv" else iq
         mean, sigma = statistics.mean(values), statistics.stdev(values)
         figure = (abs(mean) if row.figure == "dc.vos_mv" else mean) + 3 * sigma
         meets = figure <= row.target
@@ -919,7 +915,7 @@ def run(spec_path, design_path, tables_folder, folder, log=print, chosen=None):
     report = [f"sizing of {design_path} against {chosen.signoff.relative_to(ROOT)}: seed {chosen.seed}, "
               f"{chosen.rounds} rounds of {chosen.trials} trials, {len(search.evaluator.keys)} conditions",
               ""]
-    verified = []
+    passed = []
     stopped = []
     try:
         for number in range(1, chosen.rounds + 1):
@@ -946,14 +942,14 @@ def run(spec_path, design_path, tables_folder, folder, log=print, chosen=None):
                 stopped = missed
                 report.append("  ngspice misses " + "; ".join(missed))
             else:
-                verified.append((result.fom, item.number))
+                passed.append((result.fom, item.number))
                 report.append("  ngspice meets every target it checked")
             log(report[-1])
 
-        if not verified:
+        if not passed:
             report += ["", "no candidate met every target in ngspice: " + ("; ".join(stopped) or "none was found")]
             return report, None, None
-        standing = [(fom, number) for fom, number in verified
+        standing = [(fom, number) for fom, number in passed
                     if search.judge(search.trials[number]).feasible]
         if not standing:
             report += ["", "no candidate that ngspice passed still meets every target under the last corrections"]

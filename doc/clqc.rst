@@ -928,6 +928,148 @@ mnl from 60 to 28 um2 and keeps v2 and the fold window where they were, and Cm2 
 13 um to 12.5 um to hold gbw_1n. With about 55 fF added at v2 for wiring the worst peak is
 -0.23 dB (runs/clqc_v2_load), so the layout must keep v2 short.
 
+Supply rejection
+----------------
+
+psrr_1k is missed at 6 of its 30 conditions, all at 3.6 V (runs/clqc_psrr, made by its run.sh
+on the committed design). The rejection at 1 kHz with 10 pF and nominal bias is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C, 3.0 / 3.6 V
+     - 27 C, 3.0 / 3.6 V
+     - 125 C, 3.0 / 3.6 V
+   * - tt
+     - 73.7 / 64.1 dB
+     - 72.1 / 61.7 dB
+     - 69.0 / 57.9 dB
+   * - ss
+     - 74.2 / 65.7 dB
+     - 72.7 / 63.4 dB
+     - 70.1 / 59.7 dB
+   * - ff
+     - 73.0 / 62.4 dB
+     - 71.1 / 59.996 dB
+     - 67.4 / 56.2 dB
+   * - sf
+     - 73.6 / 63.7 dB
+     - 71.8 / 61.3 dB
+     - 68.7 / 57.5 dB
+   * - fs
+     - 73.9 / 64.4 dB
+     - 72.3 / 62.1 dB
+     - 69.3 / 58.3 dB
+
+The worst, 56.16 dB at ff, 125 C, 3.6 V, is 3.84 dB under the specification's 60 dB. At
+10 kHz the worst is 55.73 dB, there too, and at 100 kHz 43.56 dB at ss, 125 C, 3.6 V
+(figures.txt).
+
+The loss at 3.6 V comes from impact ionization in the cascodes mc1 and mg2, whose drains sit
+one pmos gate drop under vdd, at the mirror node m and the damping node dgc. At ff, 125 C they
+see 2.57 V and 2.88 V at 3.6 V, and their avalanche currents, 4.9 nA and 8.2 nA, follow the
+supply steeply, while mc2 on the other side of the fold sits low at v2 and does not match them.
+With the kit's impact ionization switched off in those two devices alone the worst rises to
+68.5 dB, and holding vcn or vbp still with 1 F moves it by at most 0.17 dB (whatif.txt), so the
+cascode bias and rb, which finding B3 suspected, carry little of the ripple. Fed one group of
+supply terminals at a time (paths.txt), the first-stage mirror gives half of the output ripple
+at the worst condition, and the bias diode and the tail cancel each other to 65.8 dB.
+
+Meeting the row costs about 68 um2 of gate area and no current. A second nmos cascode over
+mc1 and over mg2, gated at vcn2 from a diode mb5 stacked on mb4 in the 1 uA cascode-bias
+branch, holds their drops to 0.54 V and 0.61 V and gives 66.7 dB at worst, with every loop row
+kept over the loop grid at the supply extremes and the closed-loop peak at 10 pF at most
+-3.2 dB (variants.txt, clqc_stacked). Cascoding mb3, the fix that finding B3 proposed, gives
+56.1 dB and does not help. The stacked cascodes change the topology, so they are not taken
+into the design by this run; they wait for the sizing, the bias solve and the model to know
+them, and for the offset and mismatch rows on them. The run's report, "clqc supply rejection on
+the schematic", has the breakdown and every variant. psrr_1k stays in signoff/pending as
+hulq:miss:psrr_1k.
+
+Noise
+-----
+
+noise_1k is missed at all ten of its conditions (runs/clqc_noise, made by its run.sh on the
+committed design). The input-referred density at 1 kHz with 10 pF at 3.3 V is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 27 C, nV/rtHz
+     - 125 C, nV/rtHz
+   * - tt
+     - 223.7
+     - 272.7
+   * - ss
+     - 232.3
+     - 283.0
+   * - ff
+     - 215.2
+     - 262.5
+   * - sf
+     - 220.0
+     - 268.3
+   * - fs
+     - 227.4
+     - 277.1
+
+The worst, 283.0 nV/rtHz at ss, 125 C, is 2.83 times the specification's 100 nV/rtHz. Beside
+it the deck prints 2896 to 3789 nV/rtHz at 10 Hz, 55.9 to 88.4 nV/rtHz at 100 kHz and 26.0 to
+35.7 uV rms from 10 Hz to 100 kHz, each worst at ss, 125 C (figures.txt).
+
+Flicker noise is 95.6 % of the power at 1 kHz at tt, 27 C and 94.9 % at ss, 125 C, and nearly
+all of it comes from the current sources that feed the folded nodes, since their noise is
+referred to the input through gm1 with no gain in front of it (contributors.txt, ngspice's
+noise contributions of each device, which add up to the bench's figure):
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - share at tt, 27 C
+     - share at ss, 125 C
+     - kind
+   * - damping mirror mpg, mpg2 (8 um by 0.5 um each)
+     - 70.4 %
+     - 68.7 %
+     - flicker
+   * - nmos sinks ms1, ms2
+     - 10.1 %
+     - 11.0 %
+     - flicker, 11 % of it thermal
+   * - first-stage mirror mp1a, mp1b
+     - 9.2 %
+     - 10.1 %
+     - flicker
+   * - input pair
+     - 7.5 %
+     - 7.2 %
+     - flicker, 12 % of it thermal
+   * - damping sinks md, mr
+     - 2.8 %
+     - 3.0 %
+     - flicker
+
+The damping mirror alone is 187.7 nV/rtHz at tt, 27 C, because its gate area is 4 um2 a
+device. Without it the rest still sums to 122 nV/rtHz there.
+
+Meeting the row at 90 nV/rtHz, a tenth under the limit, by gate area alone takes about
+6200 um2 more gate area in the five groups, most of it in the sinks (2490 um2), the pair
+(1330 um2), the damping mirror (960 um2, 88 um by 5.5 um a device) and the first-stage mirror
+(810 um2), with the current unchanged (plan.txt). Drawn as a study variant it reads 88.9 nV/rtHz
+at worst, but the larger mirrors bring their poles down to 1.0 to 1.5 MHz, next to the 10 pF
+crossing, and the closed loop at 10 pF peaks at +12.1 dB at ff, -40 C, 3.6 V with the bias high
+(variants.txt). So the cost is the area, close to four times the gate area of the whole
+amplifier today, and a damping loop compensated again for slower mirrors. Source
+degeneration with rppd helps the first-stage mirror, which has 0.62 V of saturation margin,
+but the damping mirror has 66 mV at ss, 125 C, room for 44 kOhm, which cuts its flicker by
+only half. Current is no route: the loads' noise follows the ratio of their gm to gm1, which
+stays put when the currents scale, and the quiescent current under mismatch is 38.69 uA of the
+40 uA of iq_mismatch. The run's report, "clqc input-referred noise on the schematic", has the
+probes and both plans. noise_1k stays in signoff/pending as hulq:miss:noise_1k.
+
 Benches
 -------
 
@@ -957,8 +1099,35 @@ point from a transient that has not settled.
      - gain_db, gbw_mhz, pm_deg, gain_margin_db and peak_db of the loop gain of the unity-gain
        buffer with the input at VDD/2, cl_peak_db of its closed loop, and settled,
        step_end_pct, step_late_pct and step_growth of a 10 mV closed-loop step
+   * - psrr
+     - benches/psrr.sp
+     - psrr_db, the supply rejection at 1 kHz of the unity-gain buffer with the input at VDD/2,
+       and psrr_10khz_db and psrr_100khz_db
+   * - noise
+     - benches/noise.sp
+     - vn_nv, the input-referred noise density at 1 kHz in nV/rtHz, vn_10hz_nv and
+       vn_100khz_nv, and vn_rms_uv, the input-referred noise integrated from 10 Hz to 100 kHz
+       in uV rms
 
 The slew deck prints no figure when the output moved less than half the step.
+
+The psrr deck drives vdd with an AC amplitude of 1 V and the input source with none, and sweeps
+from 10 Hz to 1 MHz at 20 points a decade. The bias pin is fed from an ideal current source, so
+the ripple reaches the amplifier through its vdd pin alone. The rejection is the ripple over
+the output's ripple in dB, positive where the output ripple is smaller, read at each frequency
+by interpolation in log frequency between the two points around it.
+
+The noise deck runs ngspice's noise analysis from 10 Hz to 100 kHz at 20 points a decade, with
+the output noise referred to the input source through the buffer's gain at each frequency. The
+densities are interpolated in log frequency and log density. vn_rms_uv is ngspice's integral
+of the input-referred noise over the sweep, so the deck prints nothing unless the sweep runs
+from exactly 10 Hz to 100 kHz. Both decks print no figure where a wanted frequency lies outside
+the sweep, where the analysis fails, or where the output carries no ripple or no noise at some
+point, since a logarithm of 0 has no value. tests/test_benches.py holds the psrr deck against
+test cells whose supply gain is a fixed fraction (60 and 34 dB) and a high-pass at 1 MHz, and the
+noise deck against a 10 kOhm resistor in series with an input of gain 2 at 27 and 125 C
+(sqrt(4kTR), 12.9 and 14.8 nV/rtHz) and against the same resistor shunted by a capacitor, whose
+pole at 1 or 3 kHz shapes the density and its integral.
 
 The loop deck breaks the feedback wire with a voltage source between the output and the
 inverting input and a current source into the output, and runs two AC sweeps from 10 uHz to
@@ -1031,7 +1200,7 @@ margin stays at 58.2 deg or more (runs/clqc_loop, headroom.txt). The damping mir
 and mpg2 sit up to 57 mV inside the triode region at 125 C. Both are at the same drain voltage,
 so their ratio holds.
 
-The supply rejection through the cascode bias is lower than with the plain diode, and the
-input noise at 1 kHz is about twice the stretch row's figure (findings B3 and B5 in "Design
-review", section "Review of the cascode bias and the margin measure"). Neither has a bench
-yet.
+The stretch rows psrr_1k and noise_1k are missed on the schematic, by 3.84 dB at ff, 125 C,
+3.6 V and by a factor of 2.83 at ss, 125 C (sections "Supply rejection" and "Noise"; findings
+B3 and B5 in "Design review", section "Review of the cascode bias and the margin measure").
+The area row waits for the layout.

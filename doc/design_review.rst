@@ -291,9 +291,15 @@ against the netlist with NMOS unit 2 um by 8 um and rb 540 um long, before the f
        current of mb3 reaches the cascode gates with more gain, and psrr fell by 1.4 to 4.2 dB
        (52.2 dB at ff, 125 C). The old bias already missed 60 dB at 125 C.
      - low
-     - None yet. psrr_1k is a stretch row without a bench. Cascoding mb3 is the fix to weigh
-       when the bench exists.
-     - The psrr bench. Pending: hulq:stretch:psrr_noise_area.
+     - None in the design. benches/psrr.sp measures psrr_1k on the sized design at 56.16 dB
+       at worst (ff, 125 C, 3.6 V), under 60 dB at 6 of 30 conditions, all at 3.6 V
+       (runs/clqc_psrr). The loss is impact ionization in mc1 and mg2, not vcn: holding vcn
+       still moves it by 0.02 dB there, and cascoding mb3 gives 56.07 dB. A second nmos cascode
+       over mc1 and mg2 gives 66.73 dB for 68 um2 of gate area and no current and keeps the
+       loop rows; it waits for the sizing to know it ("CLQC amplifier", section "Supply
+       rejection").
+     - benches/psrr.sp through the stretch row psrr_1k; test_psrr_of_a_fixed_supply_gain and
+       test_psrr_frequencies in tests/test_benches.py. Pending: hulq:miss:psrr_1k.
    * - B4
      - The run report quoted a least mc2 margin of 61 mV at fs, 125 C, 3.6 V, taken before mn2
        and mnl were widened. The headroom table of the same run gave 37 mV.
@@ -305,9 +311,15 @@ against the netlist with NMOS unit 2 um by 8 um and rb 540 um long, before the f
        at tt, 27 C, 3.3 V and 252 nV/rtHz at ss, 125 C, 3.0 V, against the 100 nV/rtHz of
        noise_1k.
      - low
-     - None yet. noise_1k is a stretch row without a bench, and the noise has not been broken
-       down by device.
-     - The noise bench. Pending: hulq:stretch:psrr_noise_area.
+     - None in the design. benches/noise.sp measures noise_1k on the sized design at 223.7
+       nV/rtHz at tt, 27 C and 283.0 nV/rtHz at worst (ss, 125 C), missed at all ten
+       conditions (runs/clqc_noise). Flicker is 95 % of the power; the damping mirror mpg and
+       mpg2 gives 70 %, the sinks, the first-stage mirror and the pair 7 to 11 % each. Meeting
+       the row by gate area takes about 6200 um2 more and moves the mirror poles next to the
+       10 pF crossing, where the closed loop peaks at +12.1 dB ("CLQC amplifier", section
+       "Noise").
+     - benches/noise.sp through the stretch row noise_1k; test_noise_of_a_series_resistor and
+       test_noise_frequencies in tests/test_benches.py. Pending: hulq:miss:noise_1k.
    * - checked
      - Supply ramps of 0.1 us to 1 ms from 0 V at eight corner and load cases, and a late bias
        pin. Mismatch of 20 and 10 samples at ff and fs, 125 C, 3.6 V, 1 nF. The thermal noise of

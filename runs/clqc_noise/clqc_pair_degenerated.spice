@@ -1,0 +1,9 @@
+* study variant degenerated of cells/clqc_pair.spice, written by runs/clqc_noise/run.sh; not the design
+.subckt clqc_pair inp inn d1 d2 s
+XD1 s s s s sg13_hv_pmos w=70u l=4.667u ng=14
+XA1 d1 inp s s sg13_hv_pmos w=70u l=4.667u ng=14
+XB1 d2 inn s s sg13_hv_pmos w=70u l=4.667u ng=14
+XB2 d2 inn s s sg13_hv_pmos w=70u l=4.667u ng=14
+XA2 d1 inp s s sg13_hv_pmos w=70u l=4.667u ng=14
+XD2 s s s s sg13_hv_pmos w=70u l=4.667u ng=14
+.ends

@@ -57,6 +57,8 @@ measures its rows on the schematic. Its page is doc/clqc.rst.
 | dc | benches/dc.sp | iq_ua, vos_mv |
 | slew | benches/slew.sp | rise_v_per_us, fall_v_per_us, avg_v_per_us |
 | loop | benches/loop.sp | gain_db, gbw_mhz, pm_deg, gain_margin_db, peak_db, cl_peak_db, settled, step_end_pct, step_late_pct, step_growth |
+| psrr | benches/psrr.sp | psrr_db (1 kHz), psrr_10khz_db, psrr_100khz_db |
+| noise | benches/noise.sp | vn_nv (1 kHz), vn_10hz_nv, vn_100khz_nv, vn_rms_uv (10 Hz to 100 kHz) |
 | closed | benches/closed.sp | the closed-loop response at 10 pF, written out for the fit of hulq/closedfit.py; not a sign-off bench |
 
 benches/pelgrom.sp.j2 is the template of the unit-device sample run from which hulq/pelgrom.py

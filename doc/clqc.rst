@@ -1064,11 +1064,12 @@ crossing, and the closed loop at 10 pF peaks at +12.1 dB at ff, -40 C, 3.6 V wit
 (variants.txt). So the cost is the area, close to four times the gate area of the whole
 amplifier today, and a damping loop compensated again for slower mirrors. Source
 degeneration with rppd helps the first-stage mirror, which has 0.62 V of saturation margin,
-but the damping mirror has 66 mV at ss, 125 C, room for 44 kOhm, which cuts its flicker by
-only half. Current is no route: the loads' noise follows the ratio of their gm to gm1, which
-stays put when the currents scale, and the quiescent current under mismatch is 38.69 uA of the
-40 uA of iq_mismatch. The run's report, "clqc input-referred noise on the schematic", has the
-probes and both plans. noise_1k stays in signoff/pending as hulq:miss:noise_1k.
+but the damping mirror has 66 mV at ss, 125 C, room for 44 kOhm; at 40 kOhm its flicker falls
+from 233 to 100 nV/rtHz and the whole only to 188 nV/rtHz. Current is no route: the noise of
+the loads follows the ratio of their gm to gm1, which stays put when the currents scale, and
+the quiescent current under mismatch is 38.69 uA of the 40 uA of iq_mismatch. The run's
+report, "clqc input-referred noise on the schematic", has the probes and both plans. noise_1k
+stays in signoff/pending as hulq:miss:noise_1k.
 
 Benches
 -------

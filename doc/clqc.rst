@@ -396,9 +396,11 @@ a VDS of 0.2 V the error of a lookup between grid points grows to several percen
 enough to judge the edge of saturation.
 
 The 204 decks (195 MOS decks of 66 DC analyses each and nine rppd decks) took 343 s on two
-workers pinned to two cores (runs/gmid_tables, timing.txt), inside the 10 minutes that CI allows
-the tables, since it sweeps them from scratch. The nine cap_cmim decks were added later and each
-runs one AC point.
+workers pinned to two cores in the first run of runs/gmid_tables, inside the 10 minutes that
+CI allows the tables, since it sweeps them from scratch. The nine cap_cmim decks were added
+later and each runs one AC point. In the second run of runs/gmid_tables the 213 decks took
+722 s, and the first run's sweep, run again beside it, 654 s, so on that day's machine the
+tables miss their 10 minutes (timing.txt and the run's report, "Cost of the gm/ID tables").
 
 Bias solve
 ----------

@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine, from the root of a clone:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: makes the Python environment in .venv, builds the layouts (build/gds/) and schematics (cells/) of the central cells, renders the amplifier's netlist from its design file, sweeps the gm/ID tables (build/gmid/, about 6 minutes on two cores) and runs the sizing again into build/size/ |
+| `make` | the main job: makes the Python environment in .venv, builds the layouts (build/gds/) and schematics (cells/) of the central cells, renders the amplifier's netlist from its design file, sweeps the gm/ID tables (build/gmid/, 6 to 12 minutes on two cores) and runs the sizing again into build/size/ |
 | `make test` | the build without the sizing, then the tests (pytest) and the sign-off run, and last the pending list |
 
 Both need `PDK_ROOT` to point at the folder that holds ihp-sg13g2. The Makefile sets

@@ -21,6 +21,12 @@ def run(deck, cell, folder, figures, **conditions):
     return bench.run(BENCHES / deck, folder, figures, cells={"clqc": CASES / cell}, **conditions)
 
 
+def printed(folder, names):
+    """the figures of names that a failed run's log still shows"""
+    log = next(Path(folder).glob("*.log")).read_text()
+    return [name for name in names if any(line.strip().startswith(f"{name} =") for line in log.splitlines())]
+
+
 # operating point
 
 @pytest.mark.parametrize("vdd, tolerance", [(3.3, 0), (3.3, 0.15), (2.7, 0), (2.7, -0.15)])
@@ -152,12 +158,6 @@ def test_ideal_cell_prints_no_figure(tmp_path, deck, figures, message):
     with pytest.raises(ngspice.SimulationError, match=message):
         run(deck, "bench_offset_plus.spice", tmp_path, figures)
     assert printed(tmp_path, figures) == []
-
-
-def printed(folder, names):
-    """the figures of names that a failed run's log still shows"""
-    log = next(Path(folder).glob("*.log")).read_text()
-    return [name for name in names if any(line.strip().startswith(f"{name} =") for line in log.splitlines())]
 
 
 @pytest.mark.parametrize("deck, figures", [("psrr.sp", PSRR), ("noise.sp", NOISE)])

@@ -1,5 +1,4 @@
 import csv
-import itertools
 import math
 import re
 import sys

@@ -32,7 +32,7 @@ this folder wrote these files:
    * - clqc_mb3_cascode.spice, clqc_stacked*.spice
      - the study variants; they are not the design
 
-The last run of run.sh took 15 min with three workers on the eight cores of this machine,
+The last run of run.sh took 18 min with three workers on six cores of this machine,
 most of it the 414 loop runs.
 
 Figures

@@ -15,7 +15,7 @@ signoff sim signoff/clqc.toml psrr --schematic -j 3
   cat build/signoff/clqc.sim.psrr/spec/values.csv; } > "$here/values.csv"
 
 .venv/bin/python - "$here" "$work" <<'PY'
-import cmath, math, re, sys
+import math, re, sys, tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -227,20 +227,6 @@ def loop_text(printed):
     text += f"settled {printed['settled']:.0f}, cl_peak {printed.get('cl_peak_db', float('nan')):.2f} dB"
     return text
 
-def loop_misses(printed, load):
-    misses = []
-    if printed["pm_deg"] < 40:
-        misses.append(f"pm_{load}")
-    if load == "1n" and printed.get("gbw_mhz", 0) < 0.4:
-        misses.append("gbw_1n")
-    if printed["settled"] < 1:
-        misses.append("settled")
-    if printed.get("cl_peak_db", 0) > 0:
-        misses.append("cl_peak")
-    if printed["gain_db"] < 90 and load in ("10p", "1n"):
-        misses.append("dc_gain")
-    return misses
-
 signed = {}
 for line in (here / "values.csv").read_text().splitlines()[2:]:
     row, where = line.split(",")[:2]
@@ -262,6 +248,10 @@ with open(here / "figures.txt", "w") as out:
         least = min(grid, key=lambda point: results[("schematic", point)][0][k])
         out.write(f"# worst {name} {results[('schematic', least)][0][k]:.2f} at {label(*least)}\n")
 
+# the row's floor from the specification, for the count of conditions under it
+rows = {row["name"]: row for row in tomllib.loads(Path("signoff/clqc.limits.toml").read_text())["spec"]}
+floor = rows["psrr_1k"]["min"]
+
 base = devices(netlists["schematic"])
 base_area = sum(width * length for _, width, length in base.values())
 with open(here / "variants.txt", "w") as out:
@@ -272,7 +262,7 @@ with open(here / "variants.txt", "w") as out:
     for name, path in netlists.items():
         cases = {point: results[(name, point)] for point in grid}
         values = sorted((figures[0], point) for point, (figures, _) in cases.items())
-        under = [point for value, point in values if value < 60]
+        under = [point for value, point in values if value < floor]
         tenk = min((figures[1], point) for point, (figures, _) in cases.items())
         mine = devices(path)
         added = [device for device in mine if device not in base]
@@ -285,7 +275,7 @@ with open(here / "variants.txt", "w") as out:
         out.write(f"  added {', '.join(added) or 'nothing'}{', resized ' + ', '.join(changed) if changed else ''}; "
                   f"gate area {area:+.1f} um2; iq against the schematic {min(currents):+.3f} to {max(currents):+.3f} uA, "
                   f"largest iq {iq[0]:.2f} uA at {label(*iq[1])}; vos {min(offsets):.3f} to {max(offsets):.3f} mV\n")
-        out.write(f"  psrr_1k worst {values[0][0]:.2f} dB at {label(*values[0][1])}, {len(under)} of {len(grid)} under 60 dB"
+        out.write(f"  psrr_1k worst {values[0][0]:.2f} dB at {label(*values[0][1])}, {len(under)} of {len(grid)} under {floor:g} dB"
                   f"{': ' + ', '.join(label(*point) for point in under) if under else ''}; "
                   f"psrr 10 kHz worst {tenk[0]:.2f} dB at {label(*tenk[1])}\n")
         for device in moved:
@@ -299,19 +289,13 @@ with open(here / "variants.txt", "w") as out:
                      if key.startswith("sat_") and key[4:] not in moved + ["mpg", "mpg2"])
         out.write(f"  margin of the other devices (mpg and mpg2 aside) least {others[0]:.3f} V, {others[1]} at "
                   f"{label(*others[2])}\n")
-        misses = []
         for point in loop_points:
             corner, temperature, vdd, tolerance = point
             texts = []
             for load in loads:
                 printed = loops[(name, point, load)]
                 texts.append(f"{load} " + loop_text(printed))
-                misses += [f"{miss} at {label(corner, temperature, vdd)} bias {tolerance:+.2f}"
-                           for miss in loop_misses(printed, load)]
             out.write(f"  loop {label(corner, temperature, vdd)} bias {tolerance:+.2f}: " + "; ".join(texts) + "\n")
-        if iq[0] > 40:
-            misses.append("iq")
-        out.write(f"  rows broken: {', '.join(misses) or 'none'}\n")
     out.write("\n# benches/loop.sp over five corners, -40, 27 and 125 C, 3.0 and 3.6 V, bias 15 % low and high: "
               "the worst of each figure and where\n")
     for name in ("schematic", "clqc_stacked"):

@@ -38,6 +38,8 @@ $(VENV)/done: pyproject.toml
 cells: $(VENV)/done
 	$(PYTHON) -m hulq cells --spec specs/cells.toml $(CELLS)
 	$(PYTHON) -m hulq.checks.centroid build/layout/clqc_pair/clqc_pair.tcl
+	$(PYTHON) -m hulq layout $(DESIGN) --spec specs/cells.toml
+	$(PYTHON) -m hulq.checks.centroid --groups build/layout/groups.json
 
 netlist: cells/clqc.spice
 

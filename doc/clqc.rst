@@ -6,7 +6,8 @@ devices sg13_hv_nmos and sg13_hv_pmos and the MIM capacitor cap_cmim for supplie
 3.6 V and -40 to 125 C. It follows the cascode Miller compensation with local Q-factor control
 of "A Three-Stage Amplifier for Powering Big Capacitive Loads Using Buffered Asymmetric Dual
 Path with Cascode Miller Compensation" (section III). The schematic cells/clqc.spice is
-generated from designs/clqc.json, which the sizing step writes, and has no layout yet.
+generated from the sized design designs/clqc.json, which the sizing run of runs/clqc_size wrote.
+The amplifier's top cell has no layout yet.
 
 Topology
 --------
@@ -20,20 +21,21 @@ fold node f2, so v2 falls when inp rises.
 The second stage is non-inverting. The NMOS mn2, gated by v2, feeds the PMOS mirror mp2a, mp2b,
 whose output v3 is loaded by the sink mn3. The output stage is a push-pull pair. The PMOS mpl
 is gated by v3 and the NMOS mnl shares its gate with mn2 at v2, so both paths from v2 to the
-output invert and the output stage works in class AB. mnl is twenty fingers of the mn2
-finger, so its quiescent current is twenty times the current that mn3 sets.
+output invert and the output stage works in class AB. mnl is fourteen fingers of the mn2
+finger, so its quiescent current is fourteen times the current that mn3 sets.
 
-Cm1 (the cell clqc_cm, 9.2 pF) runs from the output to f2, the low-impedance source of mc2,
-which acts as the current buffer Gma1. Cm2 (a 12.5 um by 12.5 um cap_cmim, about 0.24 pF) runs from
-v3 to the source of the common-gate device mg2, which is biased by the damping current of the
-sink md. The drain current of mg2 is mirrored into v2 by mpg and mpg2 with the cascodes mpgc
-and mpoc, so a rising v3 pulls v2 down and the local loop is negative (-Gma2). The sink mr,
-matched to md, takes the damping current out of v2 again, so no DC current from the damping
-branch reaches the first stage.
+Cm1 (the cell clqc_cm, about 10.6 pF) runs from the output to f2, the low-impedance source of mc2,
+which acts as the current buffer Gma1. Cm2 (a 13.5 um by 13.5 um cap_cmim, about 0.28 pF) runs
+from v3 to the source of the common-gate device mg2, which is biased by the damping current of the
+sink md. The drain current of mg2 is mirrored into v2 by mpg and mpg2 with the cascodes mpgc and
+mpoc, so a rising v3 pulls v2 down and the local loop is negative (-Gma2). The sink mr, matched to
+md, takes the damping current out of v2 again, so no DC current from the damping branch reaches
+the first stage.
 
 The damping mirror is kept separate from the first-stage mirror, small and cascoded. Routed
 through mp1a and mp1b, whose gate area is chosen for offset, the damping signal met the pole
-of that mirror, and the 10 pF loop did not settle in a closed-loop step during hand sizing.
+of that mirror, and the 10 pF loop did not settle in a closed-loop step while the first cut
+was sized by hand.
 The cascodes hold mpg and mpg2 at the same drain voltage, which keeps the systematic current
 of the small mirror out of v2.
 
@@ -41,17 +43,19 @@ Bias
 ----
 
 The NMOS diode mb0 takes the 1 uA reference at ibias. Every NMOS sink is a mirror of mb0 built
-from the unit 4 um by 8 um (0.5 uA), and the PMOS sources are mirrors of mb2 built from the
-unit 4 um by 4 um (0.5 uA). The NMOS unit is wide so that the sinks saturate at a low drain
-voltage. mb3 feeds the cascode bias, the diode mb4 above the rppd resistor rb (500 um by
-0.5 um, about 250 kOhm). mb4 runs near the current density of the cascodes, so their sources
-f1 and f2 sit at the drop across rb, which is 1 uA times rb and holds over temperature. f2 lies
-between 0.21 and 0.36 V over the bias and resistor corners, above the saturation voltage of
-the sinks (ms1, ms2, md, mr) and below v2 less the saturation voltage of mc2 at every device
-corner, with every resistor corner and not only the one that the specification pairs with it
-(runs/clqc_loop, headroom.txt). v2 is the gate voltage of mn2 and mnl and falls to about 0.5 V
-at 125 C, so a cascode bias from a plain diode, whose drop rises with temperature, put mc2 in
-the triode region at 125 C and cost the 1 nF loop its margin.
+from the unit 4 um by 8 um (0.5 uA), except mn3, which is one 6 um finger (0.75 uA), and the PMOS
+sources are mirrors of mb2 built from the unit 4 um by 4 um (0.5 uA). The NMOS unit is wide so
+that the sinks saturate at a low drain voltage. mb3 feeds the cascode bias, the diode mb4 above
+the rppd resistor rb (500 um by 0.5 um, about 250 kOhm). mb4 runs near the current density of the
+cascodes, so their sources f1 and f2 sit at the drop across rb, which is 1 uA times rb and holds
+over temperature. f2 must lie above the saturation voltage of the sinks (ms1, ms2, md, mr) and
+below v2 less the saturation voltage of mc2. On the first cut it lay between 0.21 and 0.36 V over
+the bias and resistor corners and inside that window at every device corner, with every resistor
+corner and not only the one that the specification pairs with it (runs/clqc_loop, headroom.txt).
+The sizing holds every device of the sized design at or above its saturation voltage in the bias
+solve (section "Sizing"). v2 is the gate voltage of mn2 and mnl and falls to about 0.5 V at 125 C,
+so a cascode bias from a plain diode, whose drop rises with temperature, put mc2 in the triode
+region at 125 C and cost the 1 nF loop its margin.
 
 Ports
 -----
@@ -84,10 +88,11 @@ Ports
 Devices
 -------
 
-The table holds the first cut, before the sizing, whose changes are listed under Sizing.
-Drain currents are the operating point of the unity-gain buffer with the input at VDD/2 at tt,
-27 C, 3.3 V and nominal bias, from the run of runs/clqc_loop (devices.txt). W is the total
-width over all fingers.
+The table holds the sized design of designs/clqc.json. W is the total width over all fingers,
+and I is the designed drain current of each device at 1 uA into ibias, from the branch currents
+of the design file. The first cut, before the sizing, is kept as runs/clqc_size/first_cut.json,
+with its operating point in runs/clqc_loop (devices.txt), and the sizing's changes are listed
+under Sizing.
 
 .. list-table::
    :header-rows: 1
@@ -97,159 +102,162 @@ width over all fingers.
      - W (um)
      - L (um)
      - fingers
-     - ID (uA)
+     - I (uA)
      - function
    * - mb0
      - nmos
      - 8
      - 8
      - 2
-     - 1.00
+     - 1.0
      - bias diode at ibias
    * - mb1
      - nmos
      - 8
      - 8
      - 2
-     - 1.02
+     - 1.0
      - sink of the PMOS bias branch
    * - mb2
      - pmos
      - 8
      - 4
      - 2
-     - 1.02
+     - 1.0
      - PMOS bias diode (vbp)
    * - mb3
      - pmos
      - 8
      - 4
      - 2
-     - 1.03
+     - 1.0
      - source of the cascode bias
    * - mb4
      - nmos
      - 10
      - 1
      - 1
-     - 1.03
+     - 1.0
      - cascode bias diode (vcn), above rb
    * - mt
      - pmos
-     - 32
+     - 44
      - 4
-     - 8
-     - 4.09
+     - 11
+     - 5.5
      - tail of the input pair
    * - clqc_pair A, B
      - pmos
      - 2 x 30
      - 2
      - 2 x 6
-     - 2.04, 2.05
+     - 2.75
      - input devices, two units each
    * - ms1, ms2
      - nmos
-     - 36
+     - 44
      - 8
-     - 9
-     - 4.45, 4.44
+     - 11
+     - 5.5
      - folded sinks
    * - mc1, mc2
      - nmos
-     - 40
+     - 50
      - 1
-     - 4
-     - 2.40, 2.40
+     - 5
+     - 2.75
      - folded cascodes, mc2 is Gma1
    * - mp1a, mp1b
      - pmos
-     - 18
+     - 9
      - 3
-     - 2
-     - 2.40, 2.41
+     - 1
+     - 2.75
      - first-stage mirror
    * - md
      - nmos
-     - 16
+     - 12
      - 8
-     - 4
-     - 1.97
+     - 3
+     - 1.5
      - damping current
    * - mg2
      - nmos
      - 16
      - 1
      - 2
-     - 1.97
+     - 1.5
      - common gate of -Gma2
    * - mpg, mpg2
      - pmos
      - 8
+     - 0.5
      - 1
-     - 1
-     - 1.97, 1.99
+     - 1.5
      - damping mirror
    * - mpgc, mpoc
      - pmos
-     - 8
+     - 56
      - 0.5
-     - 1
-     - 1.97, 1.99
+     - 7
+     - 1.5
      - cascodes of the damping mirror
    * - mr
      - nmos
-     - 16
+     - 12
      - 8
-     - 4
-     - 2.00
+     - 3
+     - 1.5
      - matched return of the damping current
    * - mn2
      - nmos
      - 2
      - 0.7
      - 1
-     - 0.78
+     - 0.75
      - second-stage input
    * - mp2a, mp2b
      - pmos
      - 4
      - 1
      - 1
-     - 0.78, 0.78
+     - 0.75
      - second-stage mirror
    * - mn3
      - nmos
      - 6
      - 8
      - 1
-     - 0.78
+     - 0.75
      - sink at v3
    * - mpl
      - pmos
      - 60
      - 0.5
      - 6
-     - 12.63
+     - 10.5
      - output, GmL
    * - mnl
      - nmos
-     - 40
+     - 28
      - 0.7
-     - 20
-     - 12.63
+     - 14
+     - 10.5
      - output, Gmf
 
-Cm1 is nine 26 um by 26 um cap_cmim units (clqc_cm), and Cm2 is one 12.5 um by 12.5 um unit. rb
-is one rppd strip of 500 um by 0.5 um, tied to vss at its body terminal.
+Cm1 is nine 28 um by 28 um cap_cmim units in 3 by 3 (clqc_cm), and Cm2 is one 13.5 um by
+13.5 um unit. rb is 500 um by 0.5 um of rppd with its body terminal on vss. The netlist and the
+layout both split it into eight straight segments of 62.5 um in series (xrb1 to xrb8), so the
+extracted netlist holds the same contacts as the schematic (section "Layout").
 
 Current budget
 --------------
 
-The plan's budget was moved where the damping loop and the Gma1 ratio needed it. The damping
-branch carries 2 uA in each of its two paths instead of 1 uA in all, and the second stage runs
-at about 0.8 uA a branch with the output ratio raised from 10 to 20, which also weakens the
-path through v3 that drove the 10 pF inner loop.
+The plan's budget of 30 uA was moved where the damping loop and the Gma1 ratio needed it, first
+by hand in the first cut and then by the sizing. The sized design carries 1.5 uA in each of the
+two damping paths instead of 1 uA in all, and runs the second stage at 0.75 uA a branch with the
+output ratio raised from 10 to 14, which also weakens the path through v3 that drove the 10 pF
+inner loop. The table gives the designed currents at 1 uA into ibias.
 
 .. list-table::
    :header-rows: 1
@@ -259,32 +267,36 @@ path through v3 that drove the 10 pF inner loop.
      - current (uA)
    * - ibias input diode
      - mb0
-     - 1.00
+     - 1.0
    * - bias distribution and cascode bias
      - mb2, mb3
-     - 2.05
+     - 2.0
    * - input pair tail
      - mt
-     - 4.09
+     - 5.5
    * - folded cascodes, beyond the tail
      - mp1a, mp1b
-     - 4.81
+     - 5.5
    * - damping branch with its matched return
      - mpg, mpg2
-     - 3.96
+     - 3.0
    * - second stage, both branches
      - mp2a, mp2b
-     - 1.56
+     - 1.5
    * - output stage, quiescent
      - mpl
-     - 12.63
+     - 10.5
    * - total, the current fed to ibias included
      -
-     - 30.10
+     - 29.0
 
-At this point gm1 of one input device is 36.3 uS and the source transconductance of mc2
-(Gma1) is 76.7 uS, a ratio of 2.11. The pair was lengthened to 2 um (two units of 30 um each,
-120 um2 of gate per device) and the cascodes widened to reach it.
+The dc bench reads 27.31 uA at tt, 27 C, 3.3 V with nominal bias (runs/clqc_noise,
+variants.txt), and the worst of the iq row is given under Sizing.
+
+On the first cut gm1 of one input device was 36.3 uS and the source transconductance of mc2
+(Gma1) 76.7 uS, a ratio of 2.11, reached by lengthening the pair to 2 um (two units of 30 um
+each, 120 um2 of gate per device) and widening the cascodes. The sizing kept the pair and gave
+the cascodes a fifth finger.
 
 Design file
 -----------
@@ -292,7 +304,8 @@ Design file
 designs/clqc.json holds the sizes of the amplifier in um and its designed branch currents in uA.
 ``python -m hulq netlist designs/clqc.json`` renders cells/clqc.spice from it through the
 template hulq/templates/clqc.spice.j2. The subcells clqc_pair and clqc_cm are not sized in the
-design file, which names specs/cells.toml instead, from which ``hulq cells`` writes them.
+design file, which names specs/cells.toml instead, from which ``hulq cells`` writes them. The
+sizing writes the side of the Cm1 units into that file.
 
 .. list-table::
    :header-rows: 1
@@ -317,16 +330,20 @@ design file, which names specs/cells.toml instead, from which ``hulq cells`` wri
      - model, w and l of rb
    * - capacitors
      - model, w and l of Cm2 (cm2)
+   * - sizing
+     - the record of the sizing run that wrote the file: its command, seed, rounds, trials,
+       ngspice runs, figure of merit and the model's worst figure of each row. A design made by
+       hand has none.
 
 The whole file is checked before anything is written, and an error names the file and the key.
-Every key must be given and no other, every number must be positive and finite, and every ng
-must be whole. The devices must be exactly those that the template instantiates, each of them
-sg13_hv_nmos or sg13_hv_pmos, with rb of rppd and Cm2 of cap_cmim. L must be at least 0.45 um
-for sg13_hv_nmos and 0.40 um for sg13_hv_pmos, and the finger width w/ng must lie between 0.3
-and 10 um. Each branch current must also lie within 1 % of what the W/L ratios of its mirror
-give from ibias_ua (mb1, mb3 and mt from mb2, the sinks and mn3 from mb0, mnl from mn2), so
-that a current changed without its devices, or the reverse, is refused. The netlist prints the
-currents in its comments.
+Every key but sizing must be given and no other, every number must be positive and finite, and
+every ng must be whole. The devices must be exactly those that the template instantiates, each of
+them sg13_hv_nmos or sg13_hv_pmos, with rb of rppd and Cm2 of cap_cmim. L must be at least 0.45 um
+for sg13_hv_nmos and 0.40 um for sg13_hv_pmos, and the finger width w/ng must lie between 0.3 and
+10 um. Each branch current must also lie within 1 % of what the W/L ratios of its mirror give from
+ibias_ua (mb1, mb3 and mt from mb2, the sinks and mn3 from mb0, mnl from mn2), so that a current
+changed without its devices, or the reverse, is refused. The netlist prints the currents in its
+comments.
 
 gm/ID tables
 ------------
@@ -427,11 +444,11 @@ saturation voltage) and lists the least headroom of each device over all of them
 whose headroom is under the saturation margin of specs/clqc.toml (50 mV) is named as near the
 edge.
 
-Against ngspice's operating point of cells/clqc.spice over all 135 conditions, the solved gate
-voltages of an input device, mc2 and mnl lie within 0.84 mV, the current of mnl within 0.61 %
-and the quiescent current within 0.30 % (runs/clqc_bias, worst.txt). The first cut's least
-headroom is that of the damping mirror mpg, 57 mV inside the triode region at ss, 125 C, 3.0 V
-with the bias high, then md with 9 mV at ff, 125 C, 3.0 V with the bias low, ms2 with 28 mV and
+On the first cut, against ngspice's operating point of cells/clqc.spice over all 135 conditions,
+the solved gate voltages of an input device, mc2 and mnl lie within 0.84 mV, the current of mnl
+within 0.61 % and the quiescent current within 0.30 % (runs/clqc_bias, worst.txt). The first cut's
+least headroom is that of the damping mirror mpg, 57 mV inside the triode region at ss, 125 C, 3.0
+V with the bias high, then md with 9 mV at ff, 125 C, 3.0 V with the bias low, ms2 with 28 mV and
 ms1 with 37 mV at the same condition, and mc2 with 61 mV at fs, 125 C, 3.6 V with the bias high
 (runs/clqc_bias, bias.txt).
 
@@ -555,7 +572,8 @@ margin within 5 deg and peak_db within 1 dB, and the crossings of the two loops 
 frequency (within a factor of 1.5) and each pair's margins must agree within 5 deg. A crossing
 that only one of the loops has is named as a change in the set of crossings, since such a
 change can move the worst margin by far more than the figures that cause it (review case D5).
-The closed-loop peak is held within 1 dB as well, because the sizing rejects a trial by it.
+The closed-loop peak is held within 1 dB as well, because the sizing rejects a trial by it. The
+table was taken on the first cut (runs/clqc_model).
 
 .. list-table::
    :header-rows: 1
@@ -631,14 +649,14 @@ The closed-loop peak is held within 1 dB as well, because the sizing rejects a t
      - -30.29 dB
      - -29.96 dB
 
-All twelve figures of GBW and phase margin agree, as do peak_db, the closed-loop peak and the
-single crossing of each loop at every point. The worst GBW error is +2.4 % (ff, 1 nF) and the
-worst phase-margin error +1.6 deg (ss, 1 nF). The table, the crossings and the figures of each
-part of the model are in runs/clqc_model (agreement.txt and parts.txt, made by run.sh). The same
-run compares 120 further points, the five corners at -40 and 125 C, 3.0 and 3.6 V, bias 15 % low
-and high and 10 pF, 100 pF and 1 nF, and none misses a bar of the table. The worst errors there
-are +2.7 % in GBW and +2.8 deg in phase margin, both at 1 nF, and the model's closed-loop peak
-lies up to 1.3 dB above ngspice's, on the safe side (spread.txt).
+On the first cut all twelve figures of GBW and phase margin agree, as do peak_db, the closed-loop
+peak and the single crossing of each loop at every point. The worst GBW error is +2.4 % (ff, 1 nF)
+and the worst phase-margin error +1.6 deg (ss, 1 nF). The table, the crossings and the figures of
+each part of the model are in runs/clqc_model (agreement.txt and parts.txt, made by run.sh). The
+same run compares 120 further points, the five corners at -40 and 125 C, 3.0 and 3.6 V, bias 15 %
+low and high and 10 pF, 100 pF and 1 nF, and none misses a bar of the table. The worst errors
+there are +2.7 % in GBW and +2.8 deg in phase margin, both at 1 nF, and the model's closed-loop
+peak lies up to 1.3 dB above ngspice's, on the safe side (spread.txt).
 
 Four variants of the first cut in tests/cases were run at tt, 27 C, 3.3 V and 10 pF
 (runs/clqc_model, variants.txt). With 0.75 uA of damping current the model finds a
@@ -651,6 +669,11 @@ larger peak, so the miss does not show in the table. One cause that is known and
 is that ngspice's AC drain current from the gate parts from the operating point's
 transcapacitance by a share that grows with the finger count (8 % at 20 nmos fingers in
 test_capacitances_match_an_ac_measurement), which the tables do not hold.
+
+On the sized design test_agreement passes at all six points. The closed-loop peak at 1 nF, some
+30 dB under 0 dB, is read 1.0 to 1.6 dB under the bench (-31.1, -29.3 and -32.7 dB against
+-29.6, -28.3 and -31.1 dB at tt, ss and ff), so test_closed_loop_peak is an expected failure at
+1 nF, listed as hulq:miss:model_cl_peak_1n.
 
 Sizing
 ------
@@ -823,13 +846,17 @@ mismatch holds the output stage, and the bias and damping branches, which the sp
 alone or can only shrink a little, take a fixed share of the current. The sign-off's GBW is read
 without the wiring allowance.
 
+At tt, 27 C, 3.3 V and nominal bias the sized design's offset is -0.075 mV (runs/clqc_noise,
+variants.txt), and the loop crosses 0 dB at 0.695 MHz with 104.5 deg at 10 pF and at 0.712 MHz
+with 55.8 deg at 1 nF (runs/clqc_noise, probes.txt).
+
 Measured rows
 -------------
 
 The rows below are those of the first cut, before the sizing. They were measured on the
-schematic by ``signoff run signoff/clqc.toml --only spec`` from runs/clqc_loop/run.sh, whose table is kept in runs/clqc_loop/table.md. Every binding row,
-both rows of the project's own and every stretch row of the loop bench is met on the schematic.
-None is met after extraction, because the amplifier has no layout yet.
+schematic by ``signoff run signoff/clqc.toml --only spec`` from runs/clqc_loop/run.sh, whose
+table is kept in runs/clqc_loop/table.md. Every binding row, both rows of the project's own and
+every stretch row of the loop bench was met on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -887,8 +914,8 @@ None is met after extraction, because the amplifier has no layout yet.
      - 9.3 dB
      - ff, -40 C, 3.6 V, bias 15 % high
 
-At tt, 27 C, 3.3 V and nominal bias the quiescent current is 30.1 uA, the offset -0.23 mV and
-the slew rate 0.44 V/us, and the loop crosses 0 dB at 0.64 MHz with 102 deg at 10 pF and at
+At tt, 27 C, 3.3 V and nominal bias the first cut drew 30.1 uA with an offset of -0.23 mV and
+a slew rate of 0.44 V/us, and its loop crossed 0 dB at 0.64 MHz with 102 deg at 10 pF and at
 0.69 MHz with 66 deg at 1 nF (runs/clqc_loop, nominal.txt). Over the 290 loop runs of the
 sign-off run, the deviation at the end of the step's window is at most 0.0004 % of the step and
 the peak of its last quarter at most 0.004 %, far under the floor of 0.1 % (runs/clqc_loop,
@@ -899,14 +926,15 @@ Loop gain
 
 The loop gain of the unity-gain buffer is flat at 140 to 153 dB up to the dominant pole near
 0.02 Hz and then falls at 20 dB a decade with a phase close to -90 deg. What follows depends on
-the load. The descriptions below are read from runs/clqc_loop, bode.txt, which holds the loop
-gain at the worst condition of each loop row.
+the load. The descriptions below are those of the first cut, read from runs/clqc_loop,
+bode.txt, which holds the loop gain at the worst condition of each loop row.
 
 At 10 pF the crossing lies near gm1/Cm1, 0.54 to 0.96 MHz, and the phase rises towards
 -45 deg above it, because the left-half-plane zero of Gma1 and Cm1 flattens the gain. Above
 2 MHz the gain stays flat near 20 log(gm1/Gma1), -7 to -9 dB, up to a lightly damped pair near
 38 MHz. At ss, -40 C, 3.0 V with the bias high the phase passes -180 deg with 10.3 dB to spare,
-the least gain margin at 10 pF. During sizing, a shorter second-stage mirror (mp2a, mp2b), a
+the least gain margin at 10 pF. While the first cut was sized by hand, a shorter second-stage
+mirror (mp2a, mp2b), a
 narrower mpl and more damping current each lowered the pair's peak, and wider mn2 and mnl
 raised it.
 
@@ -927,8 +955,9 @@ by 1 um the hump rose to +0.1 dB near 3.7 MHz, the gain crossed 0 dB three times
 loop peaked at +1.8 dB, so cl_peak missed at 16 of its 270 conditions, all at 100 pF at ff and
 at sf, -40 C (runs/clqc_loop, before.txt). mn2 and mnl were shortened to 0.7 um at the same W/L, which cuts the gate area of
 mnl from 60 to 28 um2 and keeps v2 and the fold window where they were, and Cm2 was trimmed from
-13 um to 12.5 um to hold gbw_1n. With about 55 fF added at v2 for wiring the worst peak is
--0.23 dB (runs/clqc_v2_load), so the layout must keep v2 short.
+13 um to 12.5 um to hold gbw_1n. With about 55 fF added at v2 for wiring the first cut's worst
+peak is -0.23 dB (runs/clqc_v2_load). On the sized design the closed loop at 100 pF reaches
+0 dB with about 73 fF at v2 (finding L4 in "Design review"), so the layout must keep v2 short.
 
 Supply rejection
 ----------------
@@ -1184,26 +1213,232 @@ fills the whole window even after an aborted run, and where the run stopped shor
 error and no settled. Each comparison is written so that a vector that fails to evaluate
 leaves settled at 0.
 
+Layout
+------
+
+The amplifier's devices are drawn as rows, which the top cell will place and route. ``python -m
+hulq layout designs/clqc.json`` reads the design file and the table [clqc_rows] of
+specs/cells.toml, writes a Magic script for each cell under build/layout/, runs Magic in batch
+to make build/gds/CELL.gds and writes the cell's schematic cells/CELL.spice from the same values.
+The schematics are generated files and are committed. Every value is checked before anything is
+written, and a finger width or length off the 10 nm grid, a finger under 1 um, a length under
+0.45 um, a matched group that names a missing device or mixes device kinds, and a group of
+unequal finger counts other than one against many are refused with one line.
+
+A row holds the devices of one model, one length and one finger width, and is named after them
+(clqc_n8x4_1 is the first cell of the sg13_hv_nmos devices of 8 um length and 4 um fingers).
+Every finger is a unit of its own from the kit's generator with one gate, so each finger has its
+own diffusion and the units of a row are identical. Each line of units ends in a dummy at both
+sides, and an empty slot holds a dummy too. Every dummy has its gate, drain and source on the
+rail, vss for NMOS and vdd for PMOS. The gate contacts face a channel of Metal3 buses, one bus a
+net, and each terminal of each finger reaches its bus by its own Metal2 wire and via. A cell has
+one line, or two lines mirrored about a shared channel in which the lower line's buses lie below
+the upper line's. A net that both lines reach is joined at the west end by a Metal2 link. The
+cell sits in a closed ring of 0.36 um taps, p-taps for NMOS and n-taps in the n-well for PMOS,
+0.6 um from the units (ring_space), which is tied to the rail bus at both sides. The rail carries
+every bulk.
+
+No cell is wider than the side of Cm1 (89.2 um from the clqc_cm table). A family whose fingers
+do not fit one line is folded, with devices of no group split over both lines column by column,
+and where two lines are not enough it fills further cells. The farthest point of any diffusion
+lies at most 9.53 um from its ring, inside the 20 um of LU.a, and the tool refuses a cell where
+it would lie further.
+
+Matched groups are listed in [clqc_rows]. Two devices of equal even finger count that fit one
+line are placed A B B A, and equal counts otherwise in two lines cross-coupled (A B A over
+B A B), in blocks of at most one line's width, so a group over several cells has the same share
+of each device in each cell and its offset does not depend on where the cells are placed. A
+one-finger pair is placed side by side, and a single finger against many sits in the centre of
+the many. The east group (md and mr) is placed last in its cell, at the end that faces the output
+devices. The tool prints the centroid offset of every group over all the cells that hold it, and
+``python -m hulq.checks.centroid --groups build/layout/groups.json`` reads each group back from
+the placements in the drawn scripts and fails where the drawn offset differs from the printed
+one by more than 5 nm or a line lacks its end dummies.
+
+The rows of the sized design are these (runs/clqc_layout, clqc.rows.txt, made by its run.sh).
+Line 0 is the lower line, d a dummy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices (fingers)
+     - order
+     - size (um)
+     - area (um2)
+   * - clqc_n8x4_1
+     - ms1 6, ms2 6, mb0 2
+     - d ms2 ms1 ms2 ms1 ms2 ms1 mb0 d over d ms1 ms2 ms1 ms2 ms1 ms2 mb0 d
+     - 86.18 by 19.87
+     - 1712.4
+   * - clqc_n8x4_2
+     - ms1 5, ms2 5, mb1 2
+     - d ms2 ms1 ms2 ms1 ms2 mb1 d over d ms1 ms2 ms1 ms2 ms1 mb1 d
+     - 77.70 by 21.87
+     - 1699.3
+   * - clqc_n8x4_3
+     - md 3, mr 3
+     - d mr md mr d over d md mr md d
+     - 49.86 by 19.87
+     - 990.7
+   * - clqc_n8x6_1
+     - mn3 1
+     - d mn3 d
+     - 29.30 by 11.78
+     - 345.2
+   * - clqc_n1x10_1
+     - mb4 1, mc1 5, mc2 5
+     - d mb4 mc1 (5) mc2 (5) d
+     - 29.10 by 19.78
+     - 575.6
+   * - clqc_n1x8_1
+     - mg2 2
+     - d mg2 mg2 d
+     - 10.38 by 14.78
+     - 153.4
+   * - clqc_n0p7x2_1
+     - mnl 14, mn2 1
+     - d mnl (7) mn2 mnl (7) d
+     - 32.32 by 8.78
+     - 283.8
+   * - clqc_p4x4_1
+     - mb2 2, mb3 2, mt 11
+     - d mb2 mb3 mt (5) d d over d mb2 mb3 mt (6) d
+     - 57.20 by 21.81
+     - 1247.5
+   * - clqc_p3x9_1
+     - mp1a 1, mp1b 1
+     - d mp1a mp1b d
+     - 20.32 by 16.72
+     - 339.8
+   * - clqc_p0p5x8_1
+     - mpg 1, mpg2 1, mpgc 7, mpoc 7
+     - d mpg mpg2 mpgc (7) mpoc (7) d
+     - 32.44 by 18.72
+     - 607.3
+   * - clqc_p1x4_1
+     - mp2a 1, mp2b 1
+     - d mp2a mp2b d
+     - 12.32 by 11.72
+     - 144.4
+   * - clqc_p0p5x10_1
+     - mpl 6
+     - d mpl (6) d
+     - 16.64 by 17.72
+     - 294.9
+
+The matched groups and their centroid offsets, as the tool prints them and the script check
+reads them back (runs/clqc_layout, clqc.groups.txt and clqc.check.txt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - fingers
+     - cells
+     - offset (um)
+   * - ms1, ms2
+     - 11 and 11
+     - clqc_n8x4_1, clqc_n8x4_2
+     - 1.367, in y
+   * - md, mr
+     - 3 and 3
+     - clqc_n8x4_3
+     - 4.347, in y
+   * - mp1a, mp1b
+     - 1 and 1
+     - clqc_p3x9_1
+     - 4.080, in x
+   * - mpg, mpg2
+     - 1 and 1
+     - clqc_p0p5x8_1
+     - 1.580, in x
+   * - mn2, mnl
+     - 1 and 14
+     - clqc_n0p7x2_1
+     - 0
+   * - mp2a, mp2b
+     - 1 and 1
+     - clqc_p1x4_1
+     - 2.080, in x
+
+ms1 and ms2 are centred in x, and only the five-column block leaves one finger more of each
+device on one line, so their offset is 1/11 of that cell's line distance. The one-finger pairs
+are one finger pitch apart, which no order can mend, and md and mr have odd counts, so both
+wait for the sizing after layout to give matched groups counts that centre (finding L5 in
+"Design review"). The first cut (runs/clqc_size/first_cut.json), with other finger counts,
+gives other rows from the same rule: ms1 and ms2 at 9 each (offset 1.671 um), md and mr and
+mp1a and mp1b at 4 and 2 each in A B B A or cross-coupled order (offset 0), mnl at 20 fingers
+around mn2, and a cell of its own for mpg and mpg2, whose 1 um length differs from their
+cascodes' (first_cut.rows.txt and first_cut.groups.txt).
+
+rb is the cell clqc_rb, eight rppd segments of 62.5 um by 0.5 um drawn with 'bar 0' side by
+side and joined by Metal1 at alternate ends, inside a p-tap ring on vss (9.74 by 65.74 um). The
+segment count is the least that keeps every segment at most 80 um long and on the 10 nm grid, and
+the template writes the netlist from the same rule. Magic writes rppd without EXTBlock (111/0),
+so the GDS step adds it with KLayout over each strip and its heads, 0.18 um beyond them, joined
+across the gaps between the strips (hulq/layout/extblock.py). Without that layer the kit's LVS
+deck finds no rppd. The split adds seven pairs of end contacts, and the dc and loop figures at
+tt, 27 C, 3.3 V barely move (runs/clqc_rb, report.txt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - one strip
+     - eight segments
+   * - rb at the operating point (kOhm)
+     - 254.05
+     - 255.03
+   * - iq_ua
+     - 27.306
+     - 27.307
+   * - vos_mv
+     - -0.0748
+     - -0.0761
+   * - gbw_mhz at 10 pF and 1 nF
+     - 0.6954, 0.7119
+     - 0.6951, 0.7118
+   * - pm_deg at 10 pF and 1 nF
+     - 104.46, 55.78
+     - 104.45, 55.80
+   * - cl_peak_db at 10 pF and 1 nF
+     - -8.436, -29.620
+     - -8.367, -29.651
+
+The bias solve, the model and the sizing read rb as eight times the rppd table's resistance of
+one segment. Cm2 is the cell clqc_cm2, one 13.5 um cap_cmim unit drawn as a one-unit array of the
+clqc_cm generator with its top plate (port top) on b and its bottom plate on v3, as the netlist
+reads them.
+
+Every row, clqc_rb and clqc_cm2 is a cell of signoff/clqc.toml, so the sign-off judges each in
+DRC, LVS and extraction on its own, and all fourteen pass (runs/clqc_layout, clqc.signoff.txt,
+which also gives each cell's extracted wiring capacitance). The first cut's fifteen cells pass in
+the same way (first_cut.signoff.txt). The top cell clqc has no layout yet, so the
+specification's rows are still measured on the schematic, and the script check of the rings and
+dummies on the GDS is not built (hulq:layout:rings_dummies).
+
 Open items
 ----------
 
-The quiescent current has no mismatch in the iq row, yet it spreads with the mismatch of mn2
-and mnl. In the offset row's samples (runs/clqc_loop, iq_mismatch.txt) sigma reaches 3.0 uA at
-tt, -40 C, 3.0 V and nominal bias, and the highest of the 360 samples draws 39.9 uA. Three sigma
-above the worst corner would pass 40 uA. The spread rose from 2.0 uA when mn2 went from 3 um by
-1 um to 2 um by 0.7 um for the closed-loop peak, because the small gate of mn2 sets the current
-of mnl through their ratio of 1 to 20. mn2 cannot grow alone, and a larger mnl loads v2 and
-takes back the damping of the 100 pF pair, so the sizing step must weigh the two.
+The quiescent current spreads with the mismatch of mn2 and mnl, because the small gate of mn2
+sets the current of mnl through their ratio of 1 to 14. The row iq_mismatch holds it, and the
+sized design meets it with little to spare (section "Sizing"). Every instance of the netlist
+draws its own mismatch, so the first extracted run, which holds every finger as an instance, is
+a new draw for iq_mismatch and offset alike, and one added device moved the sized design's
+offset past its limit (finding L1 in "Design review"). Both rows stay open until they are met
+after extraction.
 
-The fold window is narrow at 125 C. With the resistor corner that the specification pairs with
-each device corner, the least margins are 60 mV for mc2 (fs, 3.6 V, bias high) and 9 mV for md
-(ff, 3.0 V, bias low). With every resistor corner against every device corner they fall to 2 mV
-for mc2 (ff with the wcs resistor) and 4 mV for md (ss with the bcs resistor), and the 1 nF
-margin stays at 58.2 deg or more (runs/clqc_loop, headroom.txt). The damping mirror devices mpg
-and mpg2 sit up to 57 mV inside the triode region at 125 C. Both are at the same drain voltage,
-so their ratio holds.
+The fold window is narrow at 125 C. The sized design keeps 0.1 mV above the saturation voltage
+at worst, the listed miss hulq:miss:saturation_margin (section "Sizing"). On the first cut, with
+the resistor corner that the specification pairs with each device corner, the least margins
+were 60 mV for mc2 (fs, 3.6 V, bias high) and 9 mV for md (ff, 3.0 V, bias low). With every
+resistor corner against every device corner they fell to 2 mV for mc2 (ff with the wcs
+resistor) and 4 mV for md (ss with the bcs resistor), and the 1 nF margin stayed at 58.2 deg or
+more (runs/clqc_loop, headroom.txt). The first cut's damping mirror devices mpg and mpg2 sat up
+to 57 mV inside the triode region at 125 C, both at the same drain voltage, so their ratio held.
 
 The stretch rows psrr_1k and noise_1k are missed on the schematic, by 3.84 dB at ff, 125 C,
 3.6 V and by a factor of 2.83 at ss, 125 C (sections "Supply rejection" and "Noise"; findings
 B3 and B5 in "Design review", section "Review of the cascode bias and the margin measure").
-The area row waits for the layout.
+The area row waits for the layout of the whole amplifier.

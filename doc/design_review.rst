@@ -501,3 +501,97 @@ part, and G4 stands as a listed miss.
      - low
      - ``make size`` starts from runs/clqc_size/first_cut.json, as the recorded run does.
      - test_the_fault_build_never_sizes reads the make rules.
+
+Review of the layout plan
+-------------------------
+
+The layout plan ("HULQ architecture", section "Layout flow") was reviewed against the sized
+design with short runs in ngspice, Magic and signoff on a scratch copy ("Design review of the
+architecture", section "Review of the layout plan"). L4 and L5 are answered by the row generator,
+``python -m hulq layout designs/clqc.json`` (package hulq/layout), and the figures of the sized
+design's rows below come from its run. L1 to L3 wait for later steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - Offset row, tt, 125 C, 3.6 V, the sign-off's 40 seeds. The sized schematic reads
+       -6.36 mV, and -8.02 mV, past the 8 mV limit, once one null sg13_hv_nmos is added before
+       xmd, because every instance takes its own random numbers in netlist order. Extraction
+       writes every finger as an instance, so the first extracted run is a new draw, and so is
+       every later layout edit. Split into fingers, the same design moved iq_mismatch from
+       38.69 to 36.33 uA.
+     - high
+     - The sizing holds the population figure under the limit less twice the spread of the
+       40-sample figure (about 0.37 sigma), and the 40-seed run stays on the final candidate. A
+       sampled row that misses after extraction is answered in the device sizes, not in the
+       wiring allowances, and the sampled rows are scored with the draw moved outside CI. This
+       belongs to the sizing step after layout (step 8) and is not built.
+     - Step 8's sizing test and its re-draw run, with the null-device case kept as a test of
+       the draw's sensitivity. None of them is built. Pending: clqc:spec:offset and
+       clqc:spec:iq_mismatch, which stand until both rows are met after extraction.
+   * - L2
+     - Sign-off on the extracted netlist, which holds 156 PSP instances against the
+       schematic's 31. At tt on one thread the loop bench takes 12.5 s against 3.0 s, dc 1.16 s
+       against 0.36 s and slew at 1 nF 5.18 s against 1.72 s. The run mix grows from about
+       1700 to about 6200 core-seconds, about 52 minutes on two cores before the table sweep,
+       pytest and the fault's rebuild, so CI passes its 60 minutes once the top cell is laid
+       out.
+     - high
+     - The loop bench is thinned before the top cell lands, where its time goes: the two
+       1400-point sweeps from 10 uHz, of which only the DC gain is read below 1 kHz, and the
+       closed-loop sweep of 2000 points a decade. Its figures are held against the dense bench,
+       and CI is timed on two cores with the extracted top cell. Neither is done.
+     - The bench comparison test and the two-core CI time, which belong to the layout of the
+       whole amplifier (step 7b). Pending: hulq:layout:whole_amplifier.
+   * - L3
+     - Slew at 1 nF, ff, -40 C, 3.6 V, bias 15 % high. The plan sized the output and supply
+       routes for 1.5 mA, the mean of the two edges, while the rising edge averages 2.3 mA and
+       peaks at 2.9 mA through vdd, mpl and out, and the falling edge peaks at 1.15 mA in vss.
+       At 1 mA/um on Metal1 and 0.4 mA a via, 1.5 mA gives 1.5 um and 4 vias a level where the
+       edge needs about 3 um and 8.
+     - medium
+     - vdd, out and the mpl straps are sized for 3 mA and vss for 1.2 mA, with the current
+       densities of the kit's technology LEF. These routes are not drawn yet.
+     - A width check of those routes, which belongs to the layout of the whole amplifier
+       (step 7b). Pending: hulq:layout:whole_amplifier.
+   * - L4
+     - The seven ibias-gated NMOS devices in one 8 um row are 32 gates and two dummies, about
+       288 um by 12 um. Beside clqc_cm (89.2 by 94.0 um) the block takes at least 30500 um2
+       before any route, and v2, b and f2 run the length of the row. On the schematic, cl_peak
+       at sf, 125 C, 3.0 V, bias 15 % high, 100 pF reaches 0 dB with about 73 fF on v2.
+     - medium
+     - No row is longer than Cm1's side, and a longer group is folded into two lines, with md
+       and mr nearest the output devices. In the sized design mb0, mb1, ms1, ms2, md and mr
+       (4 um fingers) fold into clqc_n8x4_1 (86.2 by 19.9 um), clqc_n8x4_2 (77.7 by 21.9 um)
+       and clqc_n8x4_3 (49.9 by 19.9 um), each of two lines, with md and mr in the last. mn3
+       has one 6 um finger and a row of its own.
+     - The row generator, where a row is folded at the limit of Cm1's side (89.2 um) and one
+       just inside it is not (test_fold_at_the_limit in tests/test_layout.py). The area and
+       the extracted node capacitances wait for the whole amplifier. Pending:
+       hulq:layout:whole_amplifier.
+   * - L5
+     - In the sized design mp1a and mp1b, mpg and mpg2, and mp2a and mp2b have one finger
+       each, which no order centres, and ms1 and ms2 (11 each) and md and mr (3 each) would
+       need position sums of 126.5 and 10.5 in one row. A generator that enforced the plan's
+       rule would stop on the committed design, and one that ignored it would leave the layout
+       check nothing to hold.
+     - medium
+     - Even counts sit in one row, odd counts in two cross-coupled lines and one-finger pairs
+       side by side, and the centroid offset of every group is printed. ms1 and ms2 run
+       cross-coupled over clqc_n8x4_1 and clqc_n8x4_2 (6 and 5 columns) with an offset of
+       1.367 um, all in y, and md and mr over the two lines of clqc_n8x4_3 with 4.347 um. The
+       one-finger pairs are one finger pitch apart (4.080, 1.580 and 2.080 um), and mn2 sits in
+       the centre of mnl's 14 fingers with no offset. From step 8 the sizer's space is to give
+       matched groups counts that centre, which is not built.
+     - test_centroid_offsets_by_hand in tests/test_layout.py holds the printed offsets to a
+       hand calculation from the finger pitch for groups of 1 against 14, 3 against 3, 11
+       against 11 and 1 against 1 fingers, and the script check hulq.checks.centroid reads
+       every group's offset back from the drawn rows. The sizer's space test belongs to
+       step 8 and is not built.

@@ -3,10 +3,14 @@ import sys
 
 from . import bias, build, design, gmid, kit, magic, mismatch, model, ngspice, params, size
 from .cells import GENERATORS
+from .layout import arrange
+from .layout import build as layouts
+from .layout import row
 
 FAILURES = (params.ParameterError, kit.KitError, magic.MagicError, design.DesignError,
             gmid.GmidError, bias.BiasError, model.ModelError, size.SizingError,
-            mismatch.MismatchError, ngspice.SimulationError)
+            mismatch.MismatchError, ngspice.SimulationError, layouts.LayoutError, arrange.ArrangeError,
+            row.RowError)
 
 
 def main(argv=None):
@@ -21,6 +25,12 @@ def main(argv=None):
     netlist = commands.add_parser("netlist", help="write the amplifier's netlist from its design file")
     netlist.add_argument("design")
     netlist.add_argument("--output", default="cells/clqc.spice")
+    layout = commands.add_parser("layout", help="draw the amplifier's device rows and passives from its design file")
+    layout.add_argument("design")
+    layout.add_argument("--spec", default="specs/cells.toml")
+    layout.add_argument("--build", default="build")
+    layout.add_argument("--schematics", default="cells")
+    layout.add_argument("--no-layout", action="store_true", help="write Tcl, reports and schematics only")
     tables = commands.add_parser("gmid", help="sweep the gm/ID tables in ngspice")
     tables.add_argument("--spec", default="specs/clqc.toml")
     tables.add_argument("--build", default="build/gmid")
@@ -48,6 +58,12 @@ def main(argv=None):
             chosen = design.load(arguments.design)
             bias.check_currents(chosen)
             design.write(chosen, arguments.output)
+        elif arguments.command == "layout":
+            made, groups = layouts.cells(arguments.design, arguments.spec)
+            layouts.write(made, arguments.build, arguments.schematics, layout=not arguments.no_layout)
+            layouts.write_groups(groups, arguments.build)
+            for line in layouts.describe(groups):
+                print(line)
         elif arguments.command == "gmid":
             gmid.build(gmid.settings(arguments.spec), arguments.build)
         elif arguments.command == "bias":

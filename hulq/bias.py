@@ -191,7 +191,7 @@ def solve(design, tables, condition, margin):
     if set(design.resistors) != {"rb"}:
         raise BiasError("the bias plan needs exactly the resistor rb")
     resistor = design.resistors["rb"]
-    rb = tables.resistance(section, condition.temperature, resistor.w, resistor.l)
+    rb = designs.resistance(tables, section, condition.temperature, resistor)
 
     vdd = condition.vdd
     reference = design.ibias_ua * 1e-6 * (1 + condition.ibias_tol)

@@ -1,6 +1,6 @@
 import json
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import jinja2
@@ -21,6 +21,12 @@ FINGER_MIN = 0.3
 FINGER_MAX = 10.0
 
 PASSIVES = {"resistors": "rppd", "capacitors": "cap_cmim"}
+
+# resistors are drawn as equal straight segments in series, because LVS reads a bend that no
+# pcell drew as longer. the longest segment keeps the resistor cell shorter than a device row.
+SEGMENT_MAX = 80.0
+SEGMENT_MIN = 0.5
+GRID_NM = 10
 
 
 class DesignError(ValueError):
@@ -55,6 +61,39 @@ class Design:
     capacitors: dict
 
 
+def segments(length, maximum=SEGMENT_MAX):
+    """the fewest equal segments of a resistor, each at most maximum long and on the grid, as
+    (count, segment length in um)"""
+    steps = length * 1000 / GRID_NM
+    if not math.isfinite(steps) or abs(steps - round(steps)) > 1e-6:
+        raise DesignError(f"{length} um is not on the {GRID_NM} nm grid")
+    steps = round(steps)
+    longest = round(maximum * 1000) // GRID_NM
+    shortest = round(SEGMENT_MIN * 1000) // GRID_NM
+    count = max(1, -(-steps // longest))
+    while steps // count >= shortest:
+        if steps % count == 0:
+            return count, steps // count * GRID_NM / 1000
+        count += 1
+    raise DesignError(f"{length:g} um cannot be split into equal segments of {SEGMENT_MIN:g} to "
+                      f"{maximum:g} um on the {GRID_NM} nm grid")
+
+
+def chain(part, first, last):
+    """the segments of a resistor in series from node first to node last, as (node, node,
+    segment), with the inner nodes named after first"""
+    count, length = segments(part.l)
+    nodes = [first] + [f"{first}_{index}" for index in range(1, count)] + [last]
+    return [(nodes[index], nodes[index + 1], replace(part, l=length)) for index in range(count)]
+
+
+def resistance(tables, section, temperature, part):
+    """a segmented resistor in ohm. Each segment carries its own contacts, so it is read from the
+    rppd table alone and the segments are added."""
+    count, length = segments(part.l)
+    return count * tables.resistance(section, temperature, part.w, length)
+
+
 # float() makes an undefined value raise here, where round() would only give a TypeError
 def quantity(value):
     return number(float(value))
@@ -71,6 +110,7 @@ ENVIRONMENT = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                  undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 ENVIRONMENT.filters["number"] = quantity
 ENVIRONMENT.filters["sized"] = sized
+ENVIRONMENT.filters["chain"] = chain
 
 
 def template_name(cell):
@@ -134,7 +174,13 @@ def passive(where, value, model):
     table(where, value, ("model", "w", "l"))
     if value["model"] != model:
         raise DesignError(f"{where}.model: {value['model']!r} is not {model}")
-    return Passive(model, positive(where, "w", value["w"]), positive(where, "l", value["l"]))
+    part = Passive(model, positive(where, "w", value["w"]), positive(where, "l", value["l"]))
+    if model == PASSIVES["resistors"]:
+        try:
+            segments(part.l)
+        except DesignError as error:
+            raise DesignError(f"{where}.l: {error}") from None
+    return part
 
 
 SIZING = {"command": str, "seed": int, "rounds": int, "trials": int, "ngspice_runs": int, "fom": float,

@@ -725,7 +725,7 @@ def predict(design, tables, condition, loads, floor, margin=0.0):
         if set(design.resistors) != {"rb"}:
             raise ModelError("the model needs exactly the resistor rb in the design")
         resistor = design.resistors["rb"]
-        rb = tables.resistance(section, condition.temperature, resistor.w, resistor.l)
+        rb = designs.resistance(tables, section, condition.temperature, resistor)
         cm1, cm2 = compensation(design, tables, condition)
     except (bias.BiasError, gmid.GmidError) as error:
         raise ModelError(f"{condition.label}: {error}") from None

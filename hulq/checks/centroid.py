@@ -1,4 +1,6 @@
 import argparse
+import json
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -12,6 +14,8 @@ END = "# end of row"
 PLACE = re.compile(r"box\s+values\s+(\S+)um\s+(\S+)um\s+(\S+)um\s+(\S+)um")
 GENCELL = re.compile(r"magic::gencell\s+(\S+::\S+)\s+(\S+)((?:\s+\S+\s+\S+)*)")
 NAME = re.compile(r"x([abd])\d+")
+ROW_NAME = re.compile(r"x([a-z][a-z0-9]*)_\d+")
+DUMMY = "dummy"
 
 
 class CentroidError(ValueError):
@@ -47,7 +51,7 @@ def _number(path, number, text):
         raise CentroidError(f"{path}:{number}: {text!r} is not a number") from None
 
 
-def read(path):
+def read(path, names=NAME):
     """the units of the row block, in the order they are placed"""
     path = Path(path)
     if not path.is_file():
@@ -79,14 +83,16 @@ def read(path):
             device, name, rest = gencell.groups()
             if not point:
                 raise CentroidError(f"{path}:{number}: unit {name} has no placement before it")
-            role = NAME.fullmatch(name)
+            role = names.fullmatch(name)
             if not role:
-                raise CentroidError(f"{path}:{number}: unit {name} is not named xa, xb or xd with a number")
+                expected = "xa, xb or xd with a number" if names is NAME else "x, a device and a number"
+                raise CentroidError(f"{path}:{number}: unit {name} is not named {expected}")
             if any(unit.name == name for unit in units):
                 raise CentroidError(f"{path}:{number}: unit {name} is placed twice")
             words = rest.split()
             parameters = tuple(sorted(zip(words[::2], words[1::2])))
-            units.append(Unit(name, role.group(1).upper(), device, parameters, *point))
+            label = role.group(1).upper() if names is NAME else role.group(1)
+            units.append(Unit(name, label, device, parameters, *point))
             point = None
         else:
             raise CentroidError(f"{path}:{number}: cannot read {line!r}")
@@ -132,12 +138,102 @@ def check(path, tolerance=TOLERANCE):
     return row
 
 
+def read_groups(path):
+    """the matched groups and their printed offsets, as the layout tool wrote them"""
+    path = Path(path)
+    if not path.is_file():
+        raise CentroidError(f"{path}: no such file")
+    try:
+        groups = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CentroidError(f"{path}: cannot be read as JSON ({error})") from None
+    keys = {"devices", "rows", "fingers", "offset_x_um", "offset_y_um", "offset_um"}
+    if not isinstance(groups, list) or not groups:
+        raise CentroidError(f"{path}: no groups")
+    for group in groups:
+        if not isinstance(group, dict) or set(group) != keys:
+            raise CentroidError(f"{path}: a group must hold exactly {', '.join(sorted(keys))}")
+        if len(group["devices"]) != 2 or not group["rows"]:
+            raise CentroidError(f"{path}: group {group['devices']} needs two devices and a row")
+        for key in ("offset_x_um", "offset_y_um", "offset_um"):
+            value = group[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CentroidError(f"{path}: group {' '.join(group['devices'])}: {key} {value!r} is not a number")
+    return groups
+
+
+def check_lines(path, units):
+    """every line of a row starts and ends with a dummy"""
+    for y in sorted({unit.y for unit in units}):
+        line = sorted((unit for unit in units if unit.y == y), key=lambda unit: unit.x)
+        for side, unit in (("left", line[0]), ("right", line[-1])):
+            if unit.role != DUMMY:
+                raise CentroidError(f"{path}: the line at y = {y:g} um has no dummy at its {side} end")
+
+
+def check_group(folder, group, tolerance=TOLERANCE):
+    """the group's offset from the drawn placements, against the offset the tool printed"""
+    first, second = group["devices"]
+    totals = {first: 0, second: 0}
+    rows = {}
+    for name in group["rows"]:
+        path = Path(folder) / name / f"{name}.tcl"
+        units = read(path, ROW_NAME)
+        check_lines(path, units)
+        members = [unit for unit in units if unit.role in totals]
+        if len({(unit.device, unit.parameters) for unit in members}) != 1:
+            raise CentroidError(f"{path}: the units of {first} and {second} are not all the same device "
+                                "with the same parameters")
+        rows[path] = members
+        for unit in members:
+            totals[unit.role] += 1
+    for device, count in totals.items():
+        if count == 0:
+            raise CentroidError(f"{' '.join(group['devices'])}: device {device} has no units in {', '.join(group['rows'])}")
+    if [totals[first], totals[second]] != list(group["fingers"]):
+        raise CentroidError(f"{' '.join(group['devices'])}: {totals[first]} and {totals[second]} units drawn, "
+                            f"{group['fingers'][0]} and {group['fingers'][1]} printed")
+
+    # a group over several rows has the same share of each device in every row, or its offset
+    # would depend on where the rows are placed
+    dx = dy = 0.0
+    for path, members in rows.items():
+        here = {device: [unit for unit in members if unit.role == device] for device in totals}
+        if len(here[first]) * totals[second] != len(here[second]) * totals[first]:
+            raise CentroidError(f"{path}: {first} and {second} are not in the same proportion as in the whole group")
+        dx += sum(unit.x for unit in here[first]) / totals[first] - sum(unit.x for unit in here[second]) / totals[second]
+        dy += sum(unit.y for unit in here[first]) / totals[first] - sum(unit.y for unit in here[second]) / totals[second]
+    for axis, drawn, printed in (("x", dx, group["offset_x_um"]), ("y", dy, group["offset_y_um"])):
+        if abs(drawn - printed) > tolerance:
+            raise CentroidError(f"{' '.join(group['devices'])}: the drawn offset in {axis} is {drawn:.4f} um, "
+                                f"the printed {printed:.4f} um")
+    return dx, dy
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hulq.checks.centroid",
                                      description="check the common-centroid row of a generated Magic script")
-    parser.add_argument("tcl", nargs="+")
+    parser.add_argument("tcl", nargs="*")
+    parser.add_argument("--groups", help="groups.json of the layout tool, beside the rows' folders")
     arguments = parser.parse_args(argv)
+    if not arguments.tcl and not arguments.groups:
+        parser.error("give a row script or --groups")
     status = 0
+    if arguments.groups:
+        try:
+            groups = read_groups(arguments.groups)
+        except CentroidError as error:
+            print(f"FAIL {error}")
+            return 1
+        for group in groups:
+            try:
+                dx, dy = check_group(Path(arguments.groups).parent, group)
+            except CentroidError as error:
+                print(f"FAIL {error}")
+                status = 1
+            else:
+                print(f"PASS {' '.join(group['devices'])}: centroids {math.hypot(dx, dy):.4f} um apart "
+                      f"(x {dx:.4f}, y {dy:.4f}) in {', '.join(group['rows'])}, as printed")
     for path in arguments.tcl:
         try:
             row = check(path)

@@ -12,7 +12,15 @@ xmb3 vcn vbp vdd vdd sg13_hv_pmos w=8u l=4u ng=2
 * across rb (about 0.28 v) at every temperature. a plain diode gave a drop that rose with
 * temperature and pushed mc2 out of saturation at 125 c.
 xmb4 vcn vcn rb vss sg13_hv_nmos w=10u l=1u ng=1
-xrb rb vss vss rppd w=0.5u l=500u
+* rb in eight straight segments of 62.5 um, as it is drawn
+xrb1 rb rb_1 vss rppd w=0.5u l=62.5u
+xrb2 rb_1 rb_2 vss rppd w=0.5u l=62.5u
+xrb3 rb_2 rb_3 vss rppd w=0.5u l=62.5u
+xrb4 rb_3 rb_4 vss rppd w=0.5u l=62.5u
+xrb5 rb_4 rb_5 vss rppd w=0.5u l=62.5u
+xrb6 rb_5 rb_6 vss rppd w=0.5u l=62.5u
+xrb7 rb_6 rb_7 vss rppd w=0.5u l=62.5u
+xrb8 rb_7 vss vss rppd w=0.5u l=62.5u
 
 * first stage: pmos pair folded into nmos cascodes, pmos mirror load
 xmt tail vbp vdd vdd sg13_hv_pmos w=32u l=4u ng=8

@@ -1,0 +1,190 @@
+import json
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import design as designs
+from .. import magic, params
+from ..cells import cm
+from . import arrange, capacitor, resistor, row
+from .cell import Cell, LayoutError
+
+SECTION = "clqc_rows"
+GRID = 10
+
+
+@dataclass(frozen=True)
+class Settings:
+    groups: list
+    east: list
+    ring_space: float
+    limit: float
+
+
+def settings(spec_path):
+    data = params.read(spec_path)
+    table = data.get(SECTION)
+    if not isinstance(table, dict):
+        raise LayoutError(f"{spec_path}: no [{SECTION}] table")
+    unknown = sorted(set(table) - {"groups", "east", "ring_space"})
+    if unknown:
+        raise LayoutError(f"{spec_path}: {SECTION}: unknown key {', '.join(unknown)}")
+    for key in ("groups", "east", "ring_space"):
+        if key not in table:
+            raise LayoutError(f"{spec_path}: {SECTION}: missing value for {key}")
+    groups = table["groups"]
+    if not isinstance(groups, list) or not all(
+            isinstance(group, list) and all(isinstance(name, str) for name in group) for group in groups):
+        raise LayoutError(f"{spec_path}: {SECTION}.groups must be a list of device name lists")
+    east = table["east"]
+    if not isinstance(east, list) or not all(isinstance(name, str) for name in east):
+        raise LayoutError(f"{spec_path}: {SECTION}.east must be a list of device names")
+    ring_space = params.Number(0.4, 20.0).take(SECTION, "ring_space", table["ring_space"])
+
+    # no row may be longer than the side of cm1
+    if "clqc_cm" not in data:
+        raise LayoutError(f"{spec_path}: no [clqc_cm] table, whose side bounds the rows")
+    values = params.resolve("clqc_cm", data["clqc_cm"], cm.PARAMETERS)
+    limit = min(cm.geometry(values)["size"])
+    return Settings(groups, east, ring_space, limit)
+
+
+def check_design(chosen):
+    for name, device in chosen.devices.items():
+        finger = device.w / device.ng
+        for label, value in (("finger width", finger), ("length", device.l)):
+            steps = value * 1000 / GRID
+            if abs(steps - round(steps)) > 1e-6:
+                raise LayoutError(f"{name}: the {label} {value:g} um is off the {GRID} nm grid, so its half "
+                                  "would miss the kit's 5 nm grid")
+        if finger < row.FINGER_MIN:
+            raise LayoutError(f"{name}: a finger of {finger:g} um is narrower than {row.FINGER_MIN:g} um, "
+                              "too short for the via columns over its contacts")
+        if device.l < row.LENGTH_MIN:
+            raise LayoutError(f"{name}: a length of {device.l:g} um leaves no room for the gate's "
+                              f"wire between the contact columns (at least {row.LENGTH_MIN:g} um)")
+
+
+def fold(chosen, key, names, chosen_settings, nets):
+    """one family's rows, folded until every cell fits the limit"""
+    model, length, _ = key
+    pitch = (row.nm(length) + 2 * row.DIFF_END + row.ACTIVE_SPACE) / 1000
+    capacity = int(chosen_settings.limit // pitch)
+    while True:
+        specs = arrange.arrange_family(chosen, key, names, chosen_settings.groups, chosen_settings.east, capacity)
+        drawn = [row.Plan(spec, nets, chosen_settings.ring_space) for spec in specs]
+        if all(plan.width() <= chosen_settings.limit + 1e-9 for plan in drawn):
+            return drawn
+        capacity -= 1
+
+
+def check_ties(plan, limit=row.TIE_DISTANCE_MAX):
+    distance = plan.tie_distance()
+    if distance > limit + 1e-9:
+        raise LayoutError(f"{plan.spec.name}: a point of the diffusion lies {distance:.3f} um from the "
+                          f"ring, beyond the {limit:g} um of LU.a")
+    return distance
+
+
+def plans(chosen, chosen_settings):
+    """every row of the design"""
+    nets = arrange.terminals(chosen)
+    arrange.check_groups(chosen, chosen_settings.groups, chosen_settings.east)
+    made = []
+    for key, names in arrange.families(chosen).items():
+        made += fold(chosen, key, names, chosen_settings, nets)
+    arrange.check_rows([plan.spec for plan in made], chosen_settings.groups)
+    for plan in made:
+        check_ties(plan)
+    return made
+
+
+def centroids(made, groups):
+    """each matched group's centroid offset in um, over every row that holds it"""
+    found = []
+    for group in groups:
+        totals = {name: 0 for name in group}
+        sums = {name: [0.0, 0.0] for name in group}
+        holders = []
+        for plan in made:
+            here = [unit for unit in plan.units if unit.device in group]
+            if here:
+                holders.append(plan.spec.name)
+            for unit in here:
+                x, y = plan.centre(unit)
+                totals[unit.device] += 1
+                sums[unit.device][0] += x
+                sums[unit.device][1] += y
+        if not holders:
+            continue
+        # per row the shares are equal (arrange.check_rows), so the offset does not depend on
+        # where the rows are placed; it is summed row by row
+        dx = dy = 0.0
+        for plan in made:
+            here = {name: [unit for unit in plan.units if unit.device == name] for name in group}
+            if not any(here.values()):
+                continue
+            first, second = group
+            for axis in (0, 1):
+                a = sum(plan.centre(unit)[axis] for unit in here[first]) / totals[first]
+                b = sum(plan.centre(unit)[axis] for unit in here[second]) / totals[second]
+                if axis == 0:
+                    dx += a - b
+                else:
+                    dy += a - b
+        found.append({"devices": list(group), "rows": holders,
+                      "fingers": [totals[name] for name in group],
+                      "offset_x_um": round(dx, 4) + 0.0, "offset_y_um": round(dy, 4) + 0.0,
+                      "offset_um": round((dx * dx + dy * dy) ** 0.5, 4)})
+    return found
+
+
+def cells(design_path, spec_path):
+    """every generated cell of the design, checked before anything is written"""
+    chosen = designs.load(design_path)
+    chosen_settings = settings(spec_path)
+    check_design(chosen)
+    made = plans(chosen, chosen_settings)
+    groups = centroids(made, chosen_settings.groups)
+    source = f"{design_path} and {spec_path}"
+    result = []
+    for plan in made:
+        report = row.report(plan)
+        report["groups"] = [group for group in groups if plan.spec.name in group["rows"]]
+        result.append(Cell(plan.spec.name, row.draw(plan), row.schematic(plan, source), report, plan=plan))
+
+    result += [resistor.cell(chosen, chosen_settings.limit, source), capacitor.cell(chosen, spec_path, source)]
+    return result, groups
+
+
+def write(made, build, schematics, layout=True):
+    build, schematics = Path(build), Path(schematics)
+    for cell in made:
+        workdir = build / "layout" / cell.name
+        gdsdir = build / "gds"
+        for folder in (workdir, gdsdir, schematics):
+            folder.mkdir(parents=True, exist_ok=True)
+        tcl = workdir / f"{cell.name}.tcl"
+        tcl.write_text(magic.script(cell.name, cell.body))
+        (workdir / f"{cell.name}.json").write_text(json.dumps(cell.report, indent=2) + "\n")
+        (schematics / f"{cell.name}.spice").write_text(cell.schematic)
+        if layout:
+            gds = magic.run(tcl, workdir)
+            if cell.finish:
+                cell.finish(gds)
+            shutil.copyfile(gds, gdsdir / f"{cell.name}.gds")
+
+
+def write_groups(groups, build):
+    folder = Path(build) / "layout"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "groups.json").write_text(json.dumps(groups, indent=2) + "\n")
+
+
+def describe(groups):
+    lines = []
+    for group in groups:
+        lines.append(f"{' '.join(group['devices'])}: {' and '.join(str(n) for n in group['fingers'])} fingers in "
+                     f"{', '.join(group['rows'])}, centroid offset {group['offset_um']:.3f} um "
+                     f"(x {group['offset_x_um']:.3f}, y {group['offset_y_um']:.3f})")
+    return lines

@@ -1,0 +1,175 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .. import design as designs
+from .. import magic
+from .cell import Cell, LayoutError, nm, shape_tcl, um
+
+NAME = "clqc_rb"
+PORTS = ("rb", "vss")
+SCRIPT = Path(__file__).with_name("extblock.py")
+
+# the kit's rppd as drawn with SEGMENT_OPTIONS, in nm from the lower left corner of its poly:
+# the contact head at each end of the body, and the Metal1 pad over a head. without vias the
+# kit's own pad fails M1.d, so the larger pad that it draws with vias is painted over it.
+SEGMENT_OPTIONS = "nx 1 snake 0 bar 0 guard 0 vias 0 doports 0"
+HEAD = 430
+HEAD_METAL = (20, 45, 335)
+SEGMENT_SPACE = 480
+
+# ring, in nm, whose pSD reaches 30 nm beyond the taps
+# the clearance keeps the EXTBlock that the GDS step adds 0.31 um from the taps (EXTB.c)
+RING_HALF = 180
+RING_OUTLINE = 210
+RING_METAL = 80
+RING_CLEAR = 800
+RING_OPTIONS = ("plus_diff_type psd plus_contact_type psc sub_type psub guard_sub_type psub "
+                "diff_width 0.36 full_metal 1")
+
+
+class Plan:
+    """rb's segments side by side in a p-tap ring, in nm"""
+
+    def __init__(self, width, length, count, limit):
+        if length > designs.SEGMENT_MAX + 1e-9:
+            raise LayoutError(f"{NAME}: a segment of {length:g} um is longer than the "
+                              f"{designs.SEGMENT_MAX:g} um that the segment rule allows")
+        if count < 1:
+            raise LayoutError(f"{NAME}: {count} segments, and the cell needs at least one")
+        self.width = nm(width)
+        self.length = nm(length)
+        self.count = count
+        self.strip = self.length + 2 * HEAD
+        self.lefts = [index * (self.width + SEGMENT_SPACE) for index in range(count)]
+
+        inner = (0, 0, self.lefts[-1] + self.width, self.strip)
+        grow = RING_CLEAR + RING_HALF
+        self.ring = (inner[0] - grow, inner[1] - grow, inner[2] + grow, inner[3] + grow)
+        self.bbox = (self.ring[0] - RING_OUTLINE, self.ring[1] - RING_OUTLINE,
+                     self.ring[2] + RING_OUTLINE, self.ring[3] + RING_OUTLINE)
+        if max(self.size()) > limit + 1e-9:
+            raise LayoutError(f"{NAME}: a side of {max(self.size()):.3f} um is beyond the rows' "
+                              f"{limit:g} um")
+
+    def head(self, index, top):
+        """the Metal1 pad of one end of a segment"""
+        inset, low, high = HEAD_METAL
+        left = self.lefts[index]
+        if top:
+            return (left + inset, self.strip - high, left + self.width - inset, self.strip - low)
+        return (left + inset, low, left + self.width - inset, high)
+
+    def leaves_at_top(self, index):
+        """rb enters the first segment at its top, so the even segments are left at the bottom"""
+        return index % 2 == 1
+
+    def shapes(self):
+        shapes = []
+        for index, left in enumerate(self.lefts, 1):
+            shapes.append(("segment", f"xrb{index}", (left, 0)))
+
+        # series links at alternate ends
+        for index in range(self.count - 1):
+            top = self.leaves_at_top(index)
+            first, second = self.head(index, top), self.head(index + 1, top)
+            shapes.append(("paint", "m1", (first[0], first[1], second[2], second[3])))
+
+        # the last segment's free end to the ring
+        top = self.leaves_at_top(self.count - 1)
+        end = self.head(self.count - 1, top)
+        if top:
+            tie = (end[0], end[1], end[2], self.ring[3] + RING_METAL)
+        else:
+            tie = (end[0], self.ring[1] - RING_METAL, end[2], end[3])
+        shapes.append(("paint", "m1", tie))
+        shapes.append(("ring", "psub", self.ring))
+
+        shapes.append(("paint", "m1", self.head(0, True)))
+        shapes.append(("port", "rb", (1, *self.head(0, True))))
+        shapes.append(("port", "vss", (2, *tie)))
+        return shapes
+
+    def size(self):
+        """width and height in um"""
+        return (self.bbox[2] - self.bbox[0]) / 1000, (self.bbox[3] - self.bbox[1]) / 1000
+
+
+def plan(chosen, limit):
+    if set(chosen.resistors) != {"rb"}:
+        raise LayoutError(f"{NAME} draws exactly the resistor rb, and the design has "
+                          f"{', '.join(sorted(chosen.resistors)) or 'none'}")
+    part = chosen.resistors["rb"]
+    count, length = designs.segments(part.l)
+    return Plan(part.w, length, count, limit)
+
+
+def draw(plan):
+    lines = []
+    for kind, name, corners in plan.shapes():
+        if kind == "segment":
+            x, y = corners
+            lines += [magic.box(um(x), um(y), um(x), um(y)),
+                      f"magic::gencell sg13g2::rppd {name} w {magic.number(um(plan.width))} "
+                      f"l {magic.number(um(plan.length))} {SEGMENT_OPTIONS}"]
+        else:
+            lines += shape_tcl(kind, name, corners, RING_OPTIONS, "m1")
+    return "\n".join(lines) + "\n"
+
+
+def schematic(part, source):
+    lines = [f"* {NAME}, generated by hulq layout from {source}; do not edit",
+             f".subckt {NAME} {' '.join(PORTS)}"]
+    for index, (first, second, segment) in enumerate(designs.chain(part, *PORTS), 1):
+        lines.append(f"xrb{index} {first} {second} vss {designs.sized(segment)}")
+    lines.append(f".ends {NAME}")
+    return "\n".join(lines) + "\n"
+
+
+def report(plan, part):
+    return {
+        "model": part.model,
+        "w_um": part.w,
+        "l_um": part.l,
+        "segments": plan.count,
+        "segment_l_um": um(plan.length),
+        "size_um": [round(side, 3) for side in plan.size()],
+        "area_um2": round(plan.size()[0] * plan.size()[1], 1),
+        "ports": list(PORTS),
+    }
+
+
+def add_extblock(gds, timeout=300):
+    """mark every poly resistor body of a GDS with EXTBlock (111/0), in place, since Magic
+    writes rppd without it; returns the number of marked areas"""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise LayoutError(f"{gds}: no such GDS to add EXTBlock to")
+    klayout = shutil.which("klayout")
+    if not klayout:
+        raise LayoutError("klayout is not on PATH, and the resistor's GDS has no EXTBlock without it")
+    marked = gds.with_name(f"{gds.stem}.extblock.gds")
+    marked.unlink(missing_ok=True)
+    command = [klayout, "-b", "-r", str(SCRIPT), "-rd", f"source={gds.resolve()}",
+               "-rd", f"target={marked.resolve()}"]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout,
+                                stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise LayoutError(f"{gds}: the EXTBlock step did not finish within {timeout} s") from None
+    found = re.search(r"^HULQ-EXTBLOCK (\d+)$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or not found or not marked.is_file():
+        lines = (result.stdout + result.stderr).strip().splitlines()
+        errors = [line.strip() for line in lines if line.lstrip().startswith("ERROR")]
+        detail = errors[0] if errors else (lines[-1].strip() if lines else "no output")
+        raise LayoutError(f"{gds}: the EXTBlock step wrote nothing (exit {result.returncode}): {detail}")
+    marked.replace(gds)
+    return int(found[1])
+
+
+def cell(chosen, limit, source):
+    chosen_plan = plan(chosen, limit)
+    part = chosen.resistors["rb"]
+    return Cell(NAME, draw(chosen_plan), schematic(part, source), report(chosen_plan, part),
+                finish=add_extblock, plan=chosen_plan)

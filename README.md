@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine, from the root of a clone:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: makes the Python environment in .venv, builds the layouts (build/gds/) and schematics (cells/) of the central cells, renders the amplifier's netlist from its design file, sweeps the gm/ID tables (build/gmid/, 6 to 12 minutes on two cores) and runs the sizing again into build/size/ |
+| `make` | the main job: makes the Python environment in .venv, builds the layouts (build/gds/) and schematics (cells/) of the central cells and of the amplifier's device rows, rb and Cm2, renders the amplifier's netlist from its design file, sweeps the gm/ID tables (build/gmid/, 6 to 12 minutes on two cores) and runs the sizing again into build/size/ |
 | `make test` | the build without the sizing, then the tests (pytest) and the sign-off run, and last the pending list |
 
 Both need `PDK_ROOT` to point at the folder that holds ihp-sg13g2. The Makefile sets
@@ -36,12 +36,15 @@ into .venv. Every one of them is served, so none has a stand-in.
 | cell | contents | ports |
 |---|---|---|
 | clqc_pair | the PMOS input pair (sg13_hv_pmos), common-centroid ABBA with one dummy at each end, inside a closed n-tap ring tied to the common source | inp, inn, d1, d2, s |
-| clqc_cm | the Cm1 array of cap_cmim units, about 9.2 pF | top, bot |
+| clqc_cm | the Cm1 array, 3 by 3 cap_cmim units of 28 um by 28 um, about 10.6 pF | top, bot |
+| device rows, clqc_rb, clqc_cm2 | the amplifier's device rows, rb and Cm2, drawn by `python -m hulq layout designs/clqc.json`. A row's name gives its type, length and finger width and an index, with p for a decimal point (clqc_n8x4_1, clqc_p0p5x10_1). The top cell clqc is not laid out yet. | the amplifier's nets that the cell joins, such as f1, f2, ibias and vss for clqc_n8x4_1 |
 
 `python -m hulq cells` reads specs/cells.toml, checks every value before it writes anything,
 writes a Magic script for each cell under build/layout/, runs Magic in batch to make
-build/gds/CELL.gds, and writes the schematic cells/CELL.spice from the same values. The
-schematics are generated files and are committed.
+build/gds/CELL.gds, and writes the schematic cells/CELL.spice from the same values.
+`python -m hulq layout designs/clqc.json` does the same for the amplifier's cells from the design
+file and the [clqc_rows] table of specs/cells.toml. The schematics are generated files and are
+committed.
 
 ## The amplifier
 
@@ -49,8 +52,9 @@ cells/clqc.spice is the amplifier's schematic and instantiates clqc_pair and clq
 generated from the sizes and branch currents in designs/clqc.json by
 `python -m hulq netlist designs/clqc.json`, which checks the whole design file before it writes
 anything and renders the template hulq/templates/clqc.spice.j2. The netlist is committed, and the
-tests fail when it differs from what the design file gives. It has no layout yet, so signoff
-measures its rows on the schematic. Its page is doc/clqc.rst.
+tests fail when it differs from what the design file gives. Its device rows, rb and Cm2 are
+drawn, but the top cell is not laid out yet, so signoff measures the specification's rows on the
+schematic. Its page is doc/clqc.rst.
 
 | bench | deck | figures |
 |---|---|---|
@@ -100,7 +104,7 @@ design and never sizes.
 |---|---|
 | hulq/ | the Python package |
 | specs/ | design specification files: cells.toml for the central cells, clqc.toml for the tables and the bias solve |
-| designs/ | design files; clqc.json holds the hand-sized first cut |
+| designs/ | design files. clqc.json holds the sized design of runs/clqc_size, whose first cut is runs/clqc_size/first_cut.json |
 | cells/ | generated netlists |
 | benches/ | ngspice decks, and the templates of the table sweeps |
 | signoff/ | sign-off configuration, locked limits and the pending list |

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from hulq import bias, design, kit, model, ngspice
+from hulq import bias, design, kit, model, ngspice, size
 from hulq.layout import build, capacitor, resistor
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,7 +15,7 @@ LIMIT = build.settings(ROOT / "specs" / "cells.toml").limit
 
 # segment rule
 
-@pytest.mark.parametrize("length", [20.0, 80.0, 400.0, 450.0, 500.0, 550.0, 600.0, 650.0, 80.01])
+@pytest.mark.parametrize("length", [20.0, 80.0, 80.01, *size.SPACE["rb_length"]])
 def test_segments_add_up_to_the_strip(length):
     count, segment = design.segments(length)
     assert segment <= design.SEGMENT_MAX

@@ -11,14 +11,6 @@ class ArrangeError(ValueError):
     pass
 
 
-@dataclass(frozen=True)
-class Finger:
-    device: str
-    drain: str
-    gate: str
-    source: str
-
-
 @dataclass
 class Patch:
     """a block of slots, one line or two, each slot a device name"""
@@ -37,7 +29,6 @@ class RowSpec:
     columns: int
     lines: int
     slots: dict = field(default_factory=dict)
-    patches: list = field(default_factory=list)
 
     @property
     def rail(self):
@@ -231,7 +222,6 @@ def arrange_family(chosen, key, names, groups, east, capacity, cell="clqc"):
         for patch, start, line in opened.placed:
             for (patch_line, column), name in patch.slots.items():
                 row.slots[(line + patch_line, start + column)] = name
-            row.patches.append((patch, start, line))
         rows.append(row)
     return rows
 

@@ -1,4 +1,5 @@
 import json
+import math
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
@@ -100,42 +101,23 @@ def plans(chosen, chosen_settings):
 
 
 def centroids(made, groups):
-    """each matched group's centroid offset in um, over every row that holds it"""
+    """each matched group's centroid offset in um, over every row that holds it. Every row holds
+    the same share of both devices (arrange.check_rows), so the offset does not depend on where
+    the rows are placed and is summed row by row."""
     found = []
-    for group in groups:
-        totals = {name: 0 for name in group}
-        sums = {name: [0.0, 0.0] for name in group}
-        holders = []
-        for plan in made:
-            here = [unit for unit in plan.units if unit.device in group]
-            if here:
-                holders.append(plan.spec.name)
-            for unit in here:
-                x, y = plan.centre(unit)
-                totals[unit.device] += 1
-                sums[unit.device][0] += x
-                sums[unit.device][1] += y
+    for first, second in groups:
+        holders = [plan for plan in made if any(unit.device in (first, second) for unit in plan.units)]
         if not holders:
             continue
-        # per row the shares are equal (arrange.check_rows), so the offset does not depend on
-        # where the rows are placed; it is summed row by row
-        dx = dy = 0.0
-        for plan in made:
-            here = {name: [unit for unit in plan.units if unit.device == name] for name in group}
-            if not any(here.values()):
-                continue
-            first, second = group
-            for axis in (0, 1):
-                a = sum(plan.centre(unit)[axis] for unit in here[first]) / totals[first]
-                b = sum(plan.centre(unit)[axis] for unit in here[second]) / totals[second]
-                if axis == 0:
-                    dx += a - b
-                else:
-                    dy += a - b
-        found.append({"devices": list(group), "rows": holders,
-                      "fingers": [totals[name] for name in group],
+        members = {name: [(plan, unit) for plan in holders for unit in plan.units if unit.device == name]
+                   for name in (first, second)}
+        means = {name: [sum(plan.centre(unit)[axis] for plan, unit in placed) / len(placed) for axis in (0, 1)]
+                 for name, placed in members.items()}
+        dx, dy = (means[first][axis] - means[second][axis] for axis in (0, 1))
+        found.append({"devices": [first, second], "rows": [plan.spec.name for plan in holders],
+                      "fingers": [len(members[first]), len(members[second])],
                       "offset_x_um": round(dx, 4) + 0.0, "offset_y_um": round(dy, 4) + 0.0,
-                      "offset_um": round((dx * dx + dy * dy) ** 0.5, 4)})
+                      "offset_um": round(math.hypot(dx, dy), 4)})
     return found
 
 

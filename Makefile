@@ -25,7 +25,7 @@ KIT_FILES := $(addprefix $(KIT)/,models/cornerMOShv.lib models/sg13g2_moshv_mod.
 	models/capacitors_mod.lib osdi/psp103.osdi \
 	osdi/r3_cmc.osdi)
 
-.PHONY: all cells netlist tables size test pytest signoff pending clean
+.PHONY: all cells netlist tables size test pytest signoff wiring pending clean
 
 all: cells netlist tables size
 
@@ -63,6 +63,7 @@ test: cells netlist tables
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory wiring || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -73,6 +74,10 @@ signoff:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build
 	set -o pipefail; signoff run signoff/clqc.toml 2>&1 | tee build/signoff.out
+
+# the extracted node capacitances of the last sign-off run against the sizing's wiring allowance
+wiring: $(VENV)/done
+	$(PYTHON) -m hulq.checks.wiring build/signoff/clqc/netlists/clqc.spice --spec $(SPEC)
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -10,6 +10,9 @@
 * loop at -40 C, where it otherwise falls back to an unsettled transient op
 .option rshunt=1e12
 
+* klu solves the extracted netlist in about half the time of the default sparse solver
+.option klu
+
 .param vdd=3.3 ibias_tol=0 cload=10p
 .param ibias_nominal=1u
 

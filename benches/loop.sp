@@ -10,6 +10,9 @@
 * loop at -40 C, where it otherwise falls back to an unsettled transient op
 .option rshunt=1e12
 
+* klu solves the extracted netlist in about half the time of the default sparse solver
+.option klu
+
 .param vdd=3.3 ibias_tol=0 cload=10p
 .param ibias_nominal=1u
 
@@ -36,7 +39,9 @@ iprobe 0 out dc 0 ac 0
 
 .control
 * the dominant pole lies near 0.01 hz, so the sweep starts far below it, and the density
-* resolves the inner pairs near 20 mhz
+* resolves the phase of the inner pairs near 20 to 40 mhz at a crossing. the band below 1 khz
+* keeps the same density, because a sparse run of its own would solve the operating point
+* again, which costs more than its 800 points.
 ac dec 100 10u 1g
 let va = v(out)
 let vb = v(fb)
@@ -60,82 +65,88 @@ let points = length(f)
 let gain_db = loop_db[0]
 print gain_db
 
+* the scans compare neighbouring points as whole vectors. a while loop over the points looks
+* each one up in a plot that holds every node of the netlist and takes seconds. relations are
+* written gt, ge, lt and ne, because < and > redirect in a let, and a mask is applied as
+* mask * a + (1 - mask) * b so that a is kept exactly. crossings, axis and peaks are flags.
+let last = points - 1
+let position = vector(last) + 1
+let db_below = loop_db[0, last - 1]
+let db_above = loop_db[1, last]
+let deg_below = loop_deg[0, last - 1]
+let deg_above = loop_deg[1, last]
+
 * every 0 db crossing, interpolated in log frequency. the margin at each is 180 deg plus the
 * phase unwrapped from dc, and the worst is kept. a phase above 0 deg (right-half-plane poles,
 * or zeros) is taken a turn lower, so every crossing outside -360 to 0 deg reads as a negative
 * margin. that fails some stable loops, and never passes a loop that has turned past -180 deg.
-let crossings = 0
+let cross = ((db_below ge 0) & (db_above lt 0)) | ((db_below lt 0) & (db_above ge 0))
+let crossings = vecmax(cross)
+let share = db_below / (cross * (db_below - db_above) + (1 - cross))
+let margin = 180 + deg_below + share * (deg_above - deg_below)
+let margin = margin - 360 * (margin gt 180)
+let pm_deg = vecmin(cross * margin + (1 - cross) * 1e6)
+let first = vecmin(cross * position + (1 - cross) * points)
 let gbw_mhz = 0
-let first = points
-let pm_deg = 1e6
-let k = 1
-while k < points
-  let below = loop_db[k-1]
-  let above = loop_db[k]
-  if ((below >= 0) & (above < 0)) | ((below < 0) & (above >= 0))
-    let share = below / (below - above)
-    let margin = 180 + loop_deg[k-1] + share * (loop_deg[k] - loop_deg[k-1])
-    if margin > 180
-      let margin = margin - 360
-    end
-    if crossings = 0
-      let gbw_mhz = 10 ^ (log10(f[k-1]) + share * (log10(f[k]) - log10(f[k-1]))) / 1e6
-      let first = k
-    end
-    if margin < pm_deg
-      let pm_deg = margin
-    end
-    let crossings = crossings + 1
-  end
-  let k = k + 1
+if crossings > 0
+  let k = first
+  let gbw_mhz = 10 ^ (log10(f[k-1]) + share[k-1] * (log10(f[k]) - log10(f[k-1]))) / 1e6
 end
 
 * gain margin at every crossing of the negative real axis, the worst kept
 let turns = floor((loop_deg + 180) / 360)
-let axis = 0
-let gain_margin_db = 1e6
-let k = 1
-while k < points
-  if turns[k] <> turns[k-1]
-    let edge = turns[k]
-    if turns[k-1] > edge
-      let edge = turns[k-1]
-    end
-    let share = (edge * 360 - 180 - loop_deg[k-1]) / (loop_deg[k] - loop_deg[k-1])
-    let margin = -(loop_db[k-1] + share * (loop_db[k] - loop_db[k-1]))
-    if margin < gain_margin_db
-      let gain_margin_db = margin
-    end
-    let axis = axis + 1
-  end
-  let k = k + 1
-end
+let turn_below = turns[0, last - 1]
+let turn_above = turns[1, last]
+let turned = turn_above ne turn_below
+let axis = vecmax(turned)
+let edge = (turn_below + turn_above + abs(turn_above - turn_below)) / 2
+let share = (edge * 360 - 180 - deg_below) / (turned * (deg_above - deg_below) + (1 - turned))
+let margin = -(db_below + share * (db_above - db_below))
+let gain_margin_db = vecmin(turned * margin + (1 - turned) * 1e6)
 
 * largest local maximum of the loop gain above the first crossing
-let peaks = 0
-let peak_db = -1e6
-let k = first + 1
-while k < points - 1
-  if (loop_db[k] > loop_db[k-1]) & (loop_db[k] >= loop_db[k+1])
-    if loop_db[k] > peak_db
-      let peak_db = loop_db[k]
-    end
-    let peaks = peaks + 1
-  end
-  let k = k + 1
-end
+let inner = loop_db[1, last - 1]
+let top = (inner gt loop_db[0, last - 2]) & (inner ge loop_db[2, last]) & (position[0, last - 2] gt first)
+let peaks = vecmax(top)
+let peak_db = vecmax(top * inner - (1 - top) * 1e6)
 
 set loopplot = $curplot
 
-* closed loop from 5 times the first crossing, dense enough for a pair damped at 0.002
+* closed loop from 5 times the first crossing. at every local maximum the peak is taken as the
+* vertex of the parabola through 1/|v(out)|^2 against f^2 at its three points. that is exact for
+* a lone pair, so 500 points a decade read a pair damped at 0.002 within 0.2 db.
 if crossings > 0
   let lowest = 5e6 * gbw_mhz
   if lowest < 1e9
     alter @vprobe[acmag] = 0
     alter @iprobe[acmag] = 0
     alter @vin[acmag] = 1
-    ac dec 2000 $&lowest 1g
-    let cl_peak_db = vecmax(db(v(out)))
+    ac dec 500 $&lowest 1g
+    let closed_db = db(v(out))
+    let cl_peak_db = vecmax(closed_db)
+    let count = length(closed_db)
+    if count > 2
+      let y = 10 ^ (-closed_db / 10)
+      let x = (real(frequency) / real(frequency[0])) ^ 2
+      let y0 = y[0, count - 3]
+      let y1 = y[1, count - 2]
+      let y2 = y[2, count - 1]
+      let x0 = x[0, count - 3]
+      let x1 = x[1, count - 2]
+      let x2 = x[2, count - 1]
+      let crest = (y1 lt y0) & (y1 le y2)
+      let slope = (y1 - y0) / (x1 - x0)
+      let bend = ((y2 - y1) / (x2 - x1) - slope) / (x2 - x0)
+      let bend = crest * bend + (1 - crest)
+      let centre = (x0 + x1) / 2 - slope / (2 * bend)
+      let vertex = y0 + slope * (centre - x0) + bend * (centre - x0) * (centre - x1)
+      let kept = crest & (vertex gt 0)
+      let vertex = kept * vertex + (1 - kept) * y1
+      let fitted_db = vecmax(-10 * log10(vertex))
+      if fitted_db > cl_peak_db
+        let cl_peak_db = fitted_db
+      end
+    end
     set closedplot = $curplot
   end
 end

@@ -1180,12 +1180,25 @@ of ideal test cells worked out in numpy.
 A margin is not proof of stability, because an inner loop such as the Cm1 loop can hold a pair
 that the probed outer loop does not show (findings S1 and C2 in "Design review"). The loop deck
 therefore also closes the loop twice. A third AC sweep drives the input with both probe sources
-at zero and reads vout/vin from five times the first crossing to 1 GHz at 2000 points a decade,
-fine enough to read a pair damped at 0.002 within 0.4 dB. cl_peak_db is the largest value of
-that sweep. A transient then steps the input by 10 mV at 200 ns and runs 4000 steps of 2 ns
+at zero and reads vout/vin from five times the first crossing to 1 GHz at 500 points a decade.
+At every local maximum of that sweep the peak is taken as the vertex of the parabola through
+1/|vout/vin|^2 against f^2 at its three points, which is exact for a lone pair, so a pair damped
+at 0.002 is read within 0.2 dB. cl_peak_db is the largest of the sampled values and the
+vertices. A transient then steps the input by 10 mV at 200 ns and runs 4000 steps of 2 ns
 beyond it. That window of 8 us holds 20 time constants of the least crossing that the 1 nF rows
 allow (0.4 MHz). The deviation is the output less its own level just before the step and less
 the step, so the offset does not enter.
+
+The scans of the loop gain work on whole vectors, because reading single points from a plot that
+holds every node of the netlist took seconds. The decks dc, slew, psrr and loop solve with KLU,
+which takes about half the time of the default solver on the extracted netlist and moves no
+figure by more than 0.006 dB (gain_db at 148.5 dB). ngspice has no noise analysis with KLU, so
+the noise deck keeps the default solver. tests/test_loop_sparse.py holds the deck against the
+dense deck of 2000 points a decade (tests/cases/loop_dense.sp, with the same solver) at tt with
+10 pF, 100 pF and 1 nF, ss with 1 nF and ff with 10 pF on the schematic, and requires the same
+names and notes from both and every figure within 0.001 dB or deg, gbw_mhz within 0.001 % and
+cl_peak_db within 0.01 dB. One run at tt on one thread takes 3.3 s on the schematic, where the
+dense deck took 5.2 s.
 
 .. list-table::
    :header-rows: 1
@@ -1414,9 +1427,96 @@ reads them.
 Every row, clqc_rb and clqc_cm2 is a cell of signoff/clqc.toml, so the sign-off judges each in
 DRC, LVS and extraction on its own, and all fourteen pass (runs/clqc_layout, clqc.signoff.txt,
 which also gives each cell's extracted wiring capacitance). The first cut's fifteen cells pass in
-the same way (first_cut.signoff.txt). The top cell clqc has no layout yet, so the
-specification's rows are still measured on the schematic, and the script check of the rings and
-dummies on the GDS is not built (hulq:layout:rings_dummies).
+the same way (first_cut.signoff.txt). The script check of the rings and dummies on the GDS is not
+built (hulq:layout:rings_dummies).
+
+Top cell
+--------
+
+The same command writes the top cell clqc from the table [clqc_top] of specs/cells.toml. Its
+Magic script reads every cell's own GDS from build/gds/ read-only, so the top cell holds exactly
+the cells that were judged alone, places them and draws the wiring in the top cell. The
+schematic of the top cell is cells/clqc.spice, rendered from the design file.
+
+The cells stand in one column from south to north, in the order of the table's entries, each
+entry a device or a part (pair, cm1, cm2, rb) and each cell placed at the first entry that names
+something it holds. The sized design gives this order: Cm1, the tail and bias PMOS row, the two
+first-stage sink rows, the input pair, the cascodes, the first-stage mirror, the damping mirror,
+the output NMOS row, the damping sinks, mg2, Cm2, the second-stage mirror, mn3, the output PMOS
+row and rb, which is turned a quarter. Cm1 is placed away from the input pair with the tail row
+and the sink rows between them, and v2, b and v3 each run over adjacent cells. The output rows
+do not stand together: mnl lies about 90 um south of mpl and the out pin (finding T3 in "Design
+review").
+Every cell's east side lies on one line, 2 um (gap) separates the cells, and the column is as
+wide as the input pair.
+
+East of the column lies a channel of Metal2 tracks, one a net, in the order of the table's tracks
+from west to east: the high-impedance nodes f1, f2, v2, b and v3 nearest the cells, and out at
+the far side, 1.5 um wide, with the bias and port nets between. A net that only one cell reaches
+(dgs and dgo) stays in that cell. Each cell's bus of a net is carried east on Metal3 as its own
+stub, crosses the tracks of the nets between, and steps down onto its own track with a via, so
+that no two stubs share a layer and a height. Both capacitors are reached at their north edge:
+the top plate's TopMetal1 bus and a tap of the bottom plate's Metal5 sheet run east to a via
+stack onto the track. vdd and vss run on two Metal4 straps of 3 um over the east end of every row
+and step down onto each rail they cross. No supply runs on Metal5, which is left to the
+capacitors' taps. Cm2, whose rows lie within the straps' span, is placed
+west of them so that no strap runs under its bottom plate. Every track that is no port carries a
+label of its net, so the extraction keeps the schematic's names (v2, v3, f1, f2, b). The six
+ports are labelled on metal in the top cell in the schematic's order: vdd and vss on the straps,
+out, ibias, inp and inn on their tracks.
+
+Slewing 1 nF the output devices carry 3 mA in mpl and 1.2 mA in mnl, as [clqc_rows] currents
+gives them (finding L3 of the design review). The rows widen every bus and finger stub that
+carries such a current to the kit's densities, which the tool reads from the kit's technology LEF
+(2 mA/um on Metal2 to Metal5, 0.4 mA a cut on Via1 to Via4). Before anything is written the tool
+prints every route of these currents with its narrowest width and fewest cuts against what the
+current needs, and it refuses a layout where one falls short. On the sized design all 11 routes
+hold (runs/clqc_top, layout.txt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - route
+     - current (mA)
+     - width (um), needed
+     - cuts, needed
+   * - vdd strap, Metal4, Via3 onto the mpl row's rail
+     - 3.0
+     - 3.0, 1.5
+     - 21, 8
+   * - mpl row's vdd bus, Metal3
+     - 3.0
+     - 1.5, 1.5
+     - 21, 8
+   * - mpl source and drain stubs, Metal2, Via2 onto the bus
+     - 0.5 a finger
+     - 0.25, 0.25
+     - 3, 2
+   * - mpl row's out bus and stub, Metal3, Via2 onto the track
+     - 3.0
+     - 1.5, 1.5
+     - 9, 8
+   * - out track, Metal2
+     - 3.0
+     - 1.5, 1.5
+     - 9, 8
+   * - vss strap, Metal4, Via3 onto the mnl row's rail
+     - 1.2
+     - 3.0, 0.6
+     - 7, 3
+   * - mnl row's vss bus and its out bus and stub, Metal3
+     - 1.2
+     - 0.6, 0.6
+     - 7 and 3, 3
+   * - mnl source and drain stubs, Metal2
+     - 0.086 a finger
+     - 0.2, 0.043
+     - 1, 1
+
+The cut counts follow Magic's rule for the kit's GDS output (0.19 um cuts at 0.22 um, 0.29 um
+in an area at least 1.42 um wide on both sides). The GDS holds exactly the planned number of cuts
+in each of the 156 via areas of the top cell and of the output rows' finger stubs
+(runs/clqc_top, vias.txt, counted with KLayout).
 
 Open items
 ----------

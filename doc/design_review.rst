@@ -547,9 +547,12 @@ design's rows below come from its run. L1 to L3 wait for later steps.
      - The loop bench is thinned before the top cell lands, where its time goes: the two
        1400-point sweeps from 10 uHz, of which only the DC gain is read below 1 kHz, and the
        closed-loop sweep of 2000 points a decade. Its figures are held against the dense bench,
-       and CI is timed on two cores with the extracted top cell. Neither is done.
-     - The bench comparison test and the two-core CI time, which belong to the layout of the
-       whole amplifier (step 7b). Pending: hulq:layout:whole_amplifier.
+       and CI is timed on two cores with the extracted top cell. The deck now scans its vectors
+       whole, sweeps the closed loop at 500 points a decade with a parabola at each peak, and
+       solves with KLU, as do dc, slew and psrr. The sweeps below 1 kHz keep their density,
+       because a run of their own would solve the operating point again.
+     - tests/test_loop_sparse.py against the dense deck at five conditions, and the two-core
+       CI time in runs/ci_timing.
    * - L3
      - Slew at 1 nF, ff, -40 C, 3.6 V, bias 15 % high. The plan sized the output and supply
        routes for 1.5 mA, the mean of the two edges, while the rising edge averages 2.3 mA and
@@ -558,9 +561,10 @@ design's rows below come from its run. L1 to L3 wait for later steps.
        edge needs about 3 um and 8.
      - medium
      - vdd, out and the mpl straps are sized for 3 mA and vss for 1.2 mA, with the current
-       densities of the kit's technology LEF. These routes are not drawn yet.
-     - A width check of those routes, which belongs to the layout of the whole amplifier
-       (step 7b). Pending: hulq:layout:whole_amplifier.
+       densities of the kit's technology LEF. The rows widen the buses and finger stubs of mpl
+       and mnl, and the top cell's straps and out track carry the rest.
+     - The route check of hulq/layout/current.py with its cases in tests/test_current.py, and
+       the top cell's routes in tests/test_top.py.
    * - L4
      - The seven ibias-gated NMOS devices in one 8 um row are 32 gates and two dummies, about
        288 um by 12 um. Beside clqc_cm (89.2 by 94.0 um) the block takes at least 30500 um2
@@ -574,8 +578,8 @@ design's rows below come from its run. L1 to L3 wait for later steps.
        has one 6 um finger and a row of its own.
      - The row generator, where a row is folded at the limit of Cm1's side (89.2 um) and one
        just inside it is not (test_fold_at_the_limit in tests/test_layout.py). The area and
-       the extracted node capacitances wait for the whole amplifier. Pending:
-       hulq:layout:whole_amplifier.
+       the extracted node capacitances of the whole amplifier are in "CLQC amplifier", section
+       "Top cell", and both miss (findings T1 and T3 below).
    * - L5
      - In the sized design mp1a and mp1b, mpg and mpg2, and mp2a and mp2b have one finger
        each, which no order centres, and ms1 and ms2 (11 each) and md and mr (3 each) would
@@ -595,3 +599,107 @@ design's rows below come from its run. L1 to L3 wait for later steps.
        against 11 and 1 against 1 fingers, and the script check hulq.checks.centroid reads
        every group's offset back from the drawn rows. The sizer's space test belongs to
        step 8 and is not built.
+
+
+Review of the top cell
+----------------------
+
+The top cell of ``python -m hulq layout`` (hulq/layout/top.py, the tables [clqc_rows] and
+[clqc_top] of specs/cells.toml) was reviewed against the plan's layout flow and the wiring
+allowance, with the extracted node capacitances and the tests of tests/test_top.py, on the first
+layout to pass DRC and LVS. The reviewer read the code, the settings and the run outputs, and ran
+no DRC, LVS, extraction or simulation. T4 to T6 and T8 are answered by guards in the generator.
+The others stand as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - T1
+     - Every node misses its wiring allowance: v2 110.6 fF against 30, v3 42.2 against 20, f1
+       123.5 against 15, f2 197.0 against 15, b 41.3 against 15 and out 205.0 against 50
+       (runs/clqc_top, wiring.txt). The rows carry most of it, v2 91.6 fF in its five rows
+       alone, and the ms1 and ms2 rows hold the f1 and f2 buses side by side for 78 to 86 um.
+       Of f2's 46.7 fF to out, 46.5 fF lies in Cm1's own array and adds 0.44 % to Cm1.
+     - high
+     - None in this step. The allowance takes the extracted values (with Cm1's own part folded
+       into Cm1), the rows shorten or part the f1 and f2 buses, and the design is sized again,
+       which is the next step's work.
+     - ``make wiring`` prints the comparison after every sign-off run. Pending:
+       hulq:miss:wiring_allowance.
+   * - T2
+     - The rows order their buses by name after the rail, so out lies 0.4 um beside v2 in
+       clqc_n0p7x2_1 (11.6 fF of v2 to out) and beside v3 in clqc_p0p5x10_1 (8.1 fF), and every
+       gate stub crosses under out. Both bridge an inverting gain, so they act as Miller
+       capacitance that the grounded allowance never held.
+     - high
+     - None in this step. The rows are to keep out's bus away from v2, v3, b, f1 and f2, with
+       the rail or another net between.
+     - test_out_bus_beside_no_high_impedance_node in tests/test_top.py, a strict expected
+       failure. Pending: hulq:miss:out_beside_gates.
+   * - T3
+     - One column leaves mnl about 90 um south of mpl and the out pin, puts Cm1 and Cm2 on
+       opposite sides of the pair, and puts the tail row between Cm1 and the pair, which adds
+       about 22 um to the f1 and f2 tracks. The cells fill 44 % of the 42920 um2 box, against the
+       stretch row's 30000 um2. A capacitor within the straps' span is moved west of them, so
+       Cm1 can stand only at an end.
+     - medium
+     - None in this step. Narrow rows are to share a tier or a second column, with the output
+       rows side by side at the out pin.
+     - The area row of the specification, a stretch row, printed by every sign-off run.
+       Pending: hulq:miss:area.
+   * - T4
+     - A drain stub widens east and the next finger's source stub west, so the space between
+       them is 900 nm less twice the stub width on mpl's row: 200 nm at 0.69 mA a finger, under
+       the 210 nm of M2.b.
+     - medium
+     - The row refuses stubs closer than 210 nm, or 240 nm beside a line wider than 390 nm
+       (M2.e), and asks for more fingers.
+     - test_widened_stubs_keep_metal2_space in tests/test_top.py, at 0.68 and 0.69 mA a
+       finger.
+   * - T5
+     - With currents for mpl alone every route printed holds and vss is never checked. A
+       refusal of the route check or an unreadable technology LEF ended in a traceback.
+     - medium
+     - The tool refuses a layout in which vdd, vss or out carries no checked route, and the
+       route check's errors end the command with one line. The links between a row's two lines
+       carry no device current in the sized design and are not widened; Metal1 and the
+       contacts along a finger are not checked, since via1 runs its whole length.
+     - test_every_current_net_has_a_route and test_missing_lef_ends_cleanly in
+       tests/test_top.py.
+   * - T6
+     - An order entry whose devices all stand in a cell placed by an earlier entry was taken
+       silently, so a new sizing that folds mpl into the damping mirror's row would place the
+       output device among the v2 rows without a message.
+     - medium
+     - The tool refuses an entry that places nothing. A row that holds an output device with
+       a drain on v2 or v3 is not refused.
+     - test_entry_that_places_nothing in tests/test_top.py.
+   * - T7
+     - The supplies run on two Metal4 straps over the east end of the rows, where the plan
+       asks for Metal4 and Metal5 over the rows. Both supply pins lie at the north end, so
+       mnl's 1.2 mA returns along about 125 um of the vss strap (about 5 mV). An NMOS row
+       narrower than about 9.7 um is refused because its rail misses the strap.
+     - low
+     - None in this step. Metal5 is left to the capacitors' taps. A vss pin beside the output
+       rows and rails carried to the strap belong to the re-drawn floorplan.
+     - The strap test of tests/test_top.py (test_straps_cross_every_rail).
+   * - T8
+     - The pair's n-well is on tail and a PMOS row's on vdd, and the kit keeps n-wells of
+       different nets 1.8 um apart (NW.b1). The gap between cells was accepted down to 1 um.
+     - low
+     - The gap is refused under 1.8 um.
+     - test_gap_keeps_wells_apart in tests/test_top.py, at 1.79 and 1.8 um.
+   * - T9
+     - The route check reads the LEF's figure of a cut layer as mA a cut, where LEF defines it
+       per um2 of cut. The kit's process specification gives the same figures in mA a via, so
+       today's reading matches the kit.
+     - low
+     - None. A per-area figure in a later LEF would be over-trusted.
+     - None.
+

@@ -5,12 +5,12 @@ from . import bias, build, design, gmid, kit, magic, mismatch, model, ngspice, p
 from .cells import GENERATORS
 from .layout import arrange
 from .layout import build as layouts
-from .layout import row
+from .layout import current, row
 
 FAILURES = (params.ParameterError, kit.KitError, magic.MagicError, design.DesignError,
             gmid.GmidError, bias.BiasError, model.ModelError, size.SizingError,
             mismatch.MismatchError, ngspice.SimulationError, layouts.LayoutError, arrange.ArrangeError,
-            row.RowError)
+            row.RowError, current.CurrentError)
 
 
 def main(argv=None):
@@ -60,6 +60,12 @@ def main(argv=None):
             design.write(chosen, arguments.output)
         elif arguments.command == "layout":
             made, groups = layouts.cells(arguments.design, arguments.spec)
+            whole = made[-1].report
+            for line in whole["routes"]:
+                print(line)
+            if whole["routes_short"]:
+                raise layouts.LayoutError(f"{', '.join(whole['routes_short'])}: too narrow or too few vias "
+                                          "for the current, and nothing is written")
             layouts.write(made, arguments.build, arguments.schematics, layout=not arguments.no_layout)
             layouts.write_groups(groups, arguments.build)
             for line in layouts.describe(groups):

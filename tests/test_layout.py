@@ -210,6 +210,8 @@ def test_schematics_are_committed(monkeypatch):
     monkeypatch.chdir(ROOT)
     made, _ = build.cells("designs/clqc.json", "specs/cells.toml")
     for cell in made:
+        if cell.schematic is None:
+            continue
         committed = ROOT / "cells" / f"{cell.name}.spice"
         assert committed.is_file(), f"{committed.name} is not committed"
         assert committed.read_text() == cell.schematic

@@ -6,8 +6,8 @@ from pathlib import Path
 
 from .. import design as designs
 from .. import magic, params
-from ..cells import cm
-from . import arrange, capacitor, resistor, row
+from ..cells import cm, pair
+from . import arrange, capacitor, current, resistor, row, top
 from .cell import Cell, LayoutError
 
 SECTION = "clqc_rows"
@@ -20,6 +20,7 @@ class Settings:
     east: list
     ring_space: float
     limit: float
+    currents: dict
 
 
 def settings(spec_path):
@@ -27,7 +28,7 @@ def settings(spec_path):
     table = data.get(SECTION)
     if not isinstance(table, dict):
         raise LayoutError(f"{spec_path}: no [{SECTION}] table")
-    unknown = sorted(set(table) - {"groups", "east", "ring_space"})
+    unknown = sorted(set(table) - {"groups", "east", "ring_space", "currents"})
     if unknown:
         raise LayoutError(f"{spec_path}: {SECTION}: unknown key {', '.join(unknown)}")
     for key in ("groups", "east", "ring_space"):
@@ -41,13 +42,18 @@ def settings(spec_path):
     if not isinstance(east, list) or not all(isinstance(name, str) for name in east):
         raise LayoutError(f"{spec_path}: {SECTION}.east must be a list of device names")
     ring_space = params.Number(0.4, 20.0).take(SECTION, "ring_space", table["ring_space"])
+    currents = table.get("currents", {})
+    if not isinstance(currents, dict):
+        raise LayoutError(f"{spec_path}: {SECTION}.currents must be a table of device currents in mA")
+    currents = {name: params.Number(0.0, 100.0).take(SECTION, f"currents.{name}", value)
+                for name, value in currents.items()}
 
     # no row may be longer than the side of cm1
     if "clqc_cm" not in data:
         raise LayoutError(f"{spec_path}: no [clqc_cm] table, whose side bounds the rows")
     values = params.resolve("clqc_cm", data["clqc_cm"], cm.PARAMETERS)
     limit = min(cm.geometry(values)["size"])
-    return Settings(groups, east, ring_space, limit)
+    return Settings(groups, east, ring_space, limit, currents)
 
 
 def check_design(chosen):
@@ -66,14 +72,23 @@ def check_design(chosen):
                               f"wire between the contact columns (at least {row.LENGTH_MIN:g} um)")
 
 
-def fold(chosen, key, names, chosen_settings, nets):
+def densities():
+    """the kit's current densities, with the rows' Metal2 and Metal3 under Magic's names"""
+    table = current.densities(current.tech_lef())
+    return table, {"m2": table.wires["Metal2"], "m3": table.wires["Metal3"]}
+
+
+def fold(chosen, key, names, chosen_settings, nets, table=None):
     """one family's rows, folded until every cell fits the limit"""
+    if chosen_settings.currents and table is None:
+        table = densities()[1]
     model, length, _ = key
     pitch = (row.nm(length) + 2 * row.DIFF_END + row.ACTIVE_SPACE) / 1000
     capacity = int(chosen_settings.limit // pitch)
     while True:
         specs = arrange.arrange_family(chosen, key, names, chosen_settings.groups, chosen_settings.east, capacity)
-        drawn = [row.Plan(spec, nets, chosen_settings.ring_space) for spec in specs]
+        drawn = [row.Plan(spec, nets, chosen_settings.ring_space, chosen_settings.currents, table)
+                 for spec in specs]
         if all(plan.width() <= chosen_settings.limit + 1e-9 for plan in drawn):
             return drawn
         capacity -= 1
@@ -87,13 +102,16 @@ def check_ties(plan, limit=row.TIE_DISTANCE_MAX):
     return distance
 
 
-def plans(chosen, chosen_settings):
+def plans(chosen, chosen_settings, table=None):
     """every row of the design"""
     nets = arrange.terminals(chosen)
     arrange.check_groups(chosen, chosen_settings.groups, chosen_settings.east)
+    unknown = sorted(set(chosen_settings.currents) - set(chosen.devices))
+    if unknown:
+        raise LayoutError(f"{SECTION}.currents: {', '.join(unknown)} is no device of the design")
     made = []
     for key, names in arrange.families(chosen).items():
-        made += fold(chosen, key, names, chosen_settings, nets)
+        made += fold(chosen, key, names, chosen_settings, nets, table)
     arrange.check_rows([plan.spec for plan in made], chosen_settings.groups)
     for plan in made:
         check_ties(plan)
@@ -126,7 +144,8 @@ def cells(design_path, spec_path):
     chosen = designs.load(design_path)
     chosen_settings = settings(spec_path)
     check_design(chosen)
-    made = plans(chosen, chosen_settings)
+    lef, table = densities()
+    made = plans(chosen, chosen_settings, table)
     groups = centroids(made, chosen_settings.groups)
     source = f"{design_path} and {spec_path}"
     result = []
@@ -136,7 +155,31 @@ def cells(design_path, spec_path):
         result.append(Cell(plan.spec.name, row.draw(plan), row.schematic(plan, source), report, plan=plan))
 
     result += [resistor.cell(chosen, chosen_settings.limit, source), capacitor.cell(chosen, spec_path, source)]
+    result.append(top_cell(chosen, spec_path, result, lef, table))
     return result, groups
+
+
+def top_cell(chosen, spec_path, made, lef, table):
+    """the amplifier placed whole from the cells above and the pair and Cm1 of specs/cells.toml"""
+    data = params.read(spec_path)
+    values = {}
+    for generator in (pair, cm):
+        if generator.NAME not in data:
+            raise LayoutError(f"{spec_path}: no [{generator.NAME}] table, and the top cell places it")
+        values[generator.NAME] = params.resolve(generator.NAME, data[generator.NAME], generator.PARAMETERS)
+    _, nets = top.instances(chosen)
+    by_name = {cell.name: cell for cell in made}
+    placed = [top.row_cell(cell.plan) for cell in made if isinstance(cell.plan, row.Plan)]
+    placed += [top.pair_cell(values[pair.NAME], nets["pair"]),
+               top.capacitor_cell(cm.NAME, values[cm.NAME], nets["cm1"]),
+               top.capacitor_cell(capacitor.NAME, capacitor.values(chosen, spec_path), nets["cm2"]),
+               top.resistor_cell(by_name[resistor.NAME].plan)]
+    plan = top.Plan(placed, chosen, top.settings(spec_path), table)
+    rows = current.check(plan.routes(), {}, lef)
+    report = {**plan.report(), "routes": current.describe(rows),
+              "routes_short": [row.name for row in current.failures(rows)]}
+    gds = {cell.name: f"../../gds/{cell.name}.gds" for cell in plan.cells}
+    return Cell(top.NAME, top.draw(plan, gds), None, report, plan=plan)
 
 
 def write(made, build, schematics, layout=True):
@@ -149,7 +192,8 @@ def write(made, build, schematics, layout=True):
         tcl = workdir / f"{cell.name}.tcl"
         tcl.write_text(magic.script(cell.name, cell.body))
         (workdir / f"{cell.name}.json").write_text(json.dumps(cell.report, indent=2) + "\n")
-        (schematics / f"{cell.name}.spice").write_text(cell.schematic)
+        if cell.schematic is not None:
+            (schematics / f"{cell.name}.spice").write_text(cell.schematic)
         if layout:
             gds = magic.run(tcl, workdir)
             if cell.finish:

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from .. import magic
@@ -27,6 +28,11 @@ CHANNEL = 500
 LINK_SPACE = 600
 RAIL_END = 150
 
+# Metal2 space of the kit (M2.b), and beside a line wider than WIDE (M2.e)
+M2_SPACE = 210
+M2_WIDE = 390
+M2_WIDE_SPACE = 240
+
 # ring, in nm; the taps are 0.36 um wide so that the thick oxide along them is wide enough (TGO.f)
 RING_HALF = 180
 RING_WELL = 620
@@ -47,6 +53,11 @@ class RowError(ValueError):
     pass
 
 
+def widen(width_um, grid=10):
+    """a width in um as nm, rounded up to the grid"""
+    return grid * math.ceil(round(width_um * 1000 / grid, 6))
+
+
 @dataclass(frozen=True)
 class Unit:
     name: str
@@ -64,7 +75,7 @@ class Unit:
 class Plan:
     """placement and wiring of one row cell, in nm"""
 
-    def __init__(self, spec, nets, ring_space):
+    def __init__(self, spec, nets, ring_space, currents=None, densities=None):
         self.spec = spec
         self.model = spec.model
         self.length = nm(spec.l)
@@ -73,6 +84,10 @@ class Plan:
         self.rail = spec.rail
         self.nets = {name: nets[name] for name in set(spec.slots.values())}
         self.ring_space = nm(ring_space)
+        self.currents = {name: value for name, value in (currents or {}).items() if name in self.nets}
+        if self.currents and not densities:
+            raise RowError(f"{spec.name}: currents are given without the metal's current densities")
+        self.densities = densities or {}
         outline = OUTLINE[self.model]
 
         # which nets each line reaches; the lower line's buses lie above it, the upper line's below
@@ -94,12 +109,14 @@ class Plan:
         self.buses = {}
         y = self.lower_y + self.finger + POLY_CONTACT + CHANNEL
         for net in orders[0]:
-            self.buses[(0, net)] = [0, y, 0, y + BUS]
-            y += BUS + BUS_SPACE
+            width = self.bus_width(0, net)
+            self.buses[(0, net)] = [0, y, 0, y + width]
+            y += width + BUS_SPACE
         if spec.lines == 2:
             for net in reversed(orders[1]):
-                self.buses[(1, net)] = [0, y, 0, y + BUS]
-                y += BUS + BUS_SPACE
+                width = self.bus_width(1, net)
+                self.buses[(1, net)] = [0, y, 0, y + width]
+                y += width + BUS_SPACE
             self.upper_y = y - BUS_SPACE + CHANNEL + POLY_CONTACT
             top_of = self.upper_y + self.finger + POLY_END
         else:
@@ -141,6 +158,57 @@ class Plan:
             if low is None:
                 raise RowError(f"{spec.name}: the bus of {net} has no via")
             bus[0], bus[2] = low - BUS // 2, high + BUS // 2
+        self.check_stubs()
+
+    def carried(self, line, net):
+        """the current in mA that a bus of one line carries: every device of the line with a
+        drain or source on the net, each in full"""
+        total = 0.0
+        for device in {name for (slot_line, _), name in self.spec.slots.items() if slot_line == line}:
+            drain, _, source, _ = self.nets[device]
+            if net in (drain, source):
+                total += self.currents.get(device, 0.0)
+        return total
+
+    def bus_width(self, line, net):
+        carried = self.carried(line, net)
+        if not carried:
+            return BUS
+        return max(BUS, widen(carried / self.densities["m3"]))
+
+    def finger_current(self, device):
+        """a finger's share in mA, over the fingers of this row, which is the larger share when a
+        device spans rows"""
+        if device not in self.currents:
+            return 0.0
+        fingers = sum(1 for name in self.spec.slots.values() if name == device)
+        return self.currents[device] / fingers
+
+    def stub_width(self, unit, terminal):
+        if unit.dummy or terminal == "g" or not self.finger_current(unit.device):
+            return 2 * VIA
+        return max(2 * VIA, widen(self.finger_current(unit.device) / self.densities["m2"]))
+
+    def stub_rect(self, unit, terminal, x, low, high):
+        """a stub widens away from the gate, the source to the west and the drain to the east"""
+        width = self.stub_width(unit, terminal)
+        if terminal == "s":
+            return (x + VIA - width, low, x + VIA, high)
+        return (x - VIA, low, x - VIA + width, high)
+
+    def check_stubs(self):
+        """a widened drain stub and the next finger's widened source stub face each other"""
+        for line in range(self.spec.lines):
+            units = [unit for unit in self.units if unit.line == line]
+            for unit, following in zip(units, units[1:]):
+                west = self.stub_rect(unit, "d", self.columns(unit)[1], 0, 1)
+                east = self.stub_rect(following, "s", self.columns(following)[0], 0, 1)
+                widest = max(west[2] - west[0], east[2] - east[0])
+                space = M2_WIDE_SPACE if widest > M2_WIDE else M2_SPACE
+                if east[0] - west[2] < space:
+                    raise RowError(f"{self.spec.name}: the stubs of {unit.name} and {following.name} are "
+                                   f"{east[0] - west[2]} nm apart, under the {space} nm of Metal2 beside "
+                                   f"a {widest} nm line; the current asks for more fingers")
 
     def link_x(self, net):
         return self.left - LINK_SPACE * (self.links.index(net) + 1)
@@ -184,9 +252,9 @@ class Plan:
                 shapes.append(("paint", "via1", (x - VIA, low, x + VIA, high)))
                 start = low - VIA_END if unit.line == 0 else high + VIA_END
                 if unit.line == 0:
-                    shapes.append(("paint", "m2", (x - VIA, start, x + VIA, bus[3] - VIA_END)))
+                    shapes.append(("paint", "m2", self.stub_rect(unit, terminal, x, start, bus[3] - VIA_END)))
                 else:
-                    shapes.append(("paint", "m2", (x - VIA, bus[1] + VIA_END, x + VIA, start)))
+                    shapes.append(("paint", "m2", self.stub_rect(unit, terminal, x, bus[1] + VIA_END, start)))
                 shapes.append(("paint", "via2", (x - VIA, bus[1] + VIA, x + VIA, bus[3] - VIA)))
         for net in self.links:
             x = self.link_x(net)

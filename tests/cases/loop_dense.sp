@@ -1,0 +1,225 @@
+* clqc loop gain, unity-gain buffer with a double-injection probe in the feedback path, closed-loop response and step
+* the dense loop bench as it stood before the sparse sweep, with the solver of the bench, kept as the reference
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../cells/clqc_pair.spice
+.include ../cells/clqc_cm.spice
+.include ../cells/clqc.spice
+
+* a shunt of 1 Tohm on every node lets newton find the operating point of the high-gain
+* loop at -40 C, where it otherwise falls back to an unsettled transient op
+.option rshunt=1e12
+
+* klu solves the extracted netlist in about half the time of the default sparse solver
+.option klu
+
+.param vdd=3.3 ibias_tol=0 cload=10p
+.param ibias_nominal=1u
+
+vdd vdd 0 {vdd}
+ifeed vdd ibias {ibias_nominal*(1+ibias_tol)}
+
+* the 10 mv step comes after 100 ticks of 2 ns and is followed by 4000 more. that window of 8 us
+* holds 20 time constants of the slowest crossing the 1 nf rows allow (0.4 mhz).
+.param step=10m tick=2n span=4000 step_at={100*tick}
+.csparam step={step}
+.csparam tick={tick}
+.csparam span={span}
+.csparam step_at={step_at}
+
+vin inp 0 dc {vdd/2} ac 0 pwl(0 {vdd/2} {step_at} {vdd/2} {step_at+1n} {vdd/2+step})
+xdut vdd 0 inp fb out ibias clqc
+cload out 0 {cload}
+
+* probe between the output (driving side) and the inverting input (returning side). the
+* first run injects a voltage, the second a current into the output node, and the two are
+* combined into the loop gain that a single injection would only approximate.
+vprobe fb out dc 0 ac 1
+iprobe 0 out dc 0 ac 0
+
+.control
+* the dominant pole lies near 0.01 hz, so the sweep starts far below it, and the density
+* resolves the inner pairs near 20 mhz
+ac dec 100 10u 1g
+let va = v(out)
+let vb = v(fb)
+
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 100 10u 1g
+let ib = -i(vprobe)
+let ia = ib - 1
+let va = ac1.va
+let vb = ac1.vb
+
+* t = (tv ti - 1) / (tv + ti + 2) with tv = -va/vb and ti = -ia/ib, cleared of both
+* denominators so that an input that draws no current (ib = 0) leaves t = tv
+let loop = (va * ia - vb * ib) / ((2 * vb - va) * ib - vb * ia)
+let loop_db = db(loop)
+let loop_deg = cph(loop) * 180 / pi
+let f = real(frequency)
+let points = length(f)
+
+let gain_db = loop_db[0]
+print gain_db
+
+* every 0 db crossing, interpolated in log frequency. the margin at each is 180 deg plus the
+* phase unwrapped from dc, and the worst is kept. a phase above 0 deg (right-half-plane poles,
+* or zeros) is taken a turn lower, so every crossing outside -360 to 0 deg reads as a negative
+* margin. that fails some stable loops, and never passes a loop that has turned past -180 deg.
+let crossings = 0
+let gbw_mhz = 0
+let first = points
+let pm_deg = 1e6
+let k = 1
+while k < points
+  let below = loop_db[k-1]
+  let above = loop_db[k]
+  if ((below >= 0) & (above < 0)) | ((below < 0) & (above >= 0))
+    let share = below / (below - above)
+    let margin = 180 + loop_deg[k-1] + share * (loop_deg[k] - loop_deg[k-1])
+    if margin > 180
+      let margin = margin - 360
+    end
+    if crossings = 0
+      let gbw_mhz = 10 ^ (log10(f[k-1]) + share * (log10(f[k]) - log10(f[k-1]))) / 1e6
+      let first = k
+    end
+    if margin < pm_deg
+      let pm_deg = margin
+    end
+    let crossings = crossings + 1
+  end
+  let k = k + 1
+end
+
+* gain margin at every crossing of the negative real axis, the worst kept
+let turns = floor((loop_deg + 180) / 360)
+let axis = 0
+let gain_margin_db = 1e6
+let k = 1
+while k < points
+  if turns[k] <> turns[k-1]
+    let edge = turns[k]
+    if turns[k-1] > edge
+      let edge = turns[k-1]
+    end
+    let share = (edge * 360 - 180 - loop_deg[k-1]) / (loop_deg[k] - loop_deg[k-1])
+    let margin = -(loop_db[k-1] + share * (loop_db[k] - loop_db[k-1]))
+    if margin < gain_margin_db
+      let gain_margin_db = margin
+    end
+    let axis = axis + 1
+  end
+  let k = k + 1
+end
+
+* largest local maximum of the loop gain above the first crossing
+let peaks = 0
+let peak_db = -1e6
+let k = first + 1
+while k < points - 1
+  if (loop_db[k] > loop_db[k-1]) & (loop_db[k] >= loop_db[k+1])
+    if loop_db[k] > peak_db
+      let peak_db = loop_db[k]
+    end
+    let peaks = peaks + 1
+  end
+  let k = k + 1
+end
+
+set loopplot = $curplot
+
+* closed loop from 5 times the first crossing, dense enough for a pair damped at 0.002
+if crossings > 0
+  let lowest = 5e6 * gbw_mhz
+  if lowest < 1e9
+    alter @vprobe[acmag] = 0
+    alter @iprobe[acmag] = 0
+    alter @vin[acmag] = 1
+    ac dec 2000 $&lowest 1g
+    let cl_peak_db = vecmax(db(v(out)))
+    set closedplot = $curplot
+  end
+end
+
+* closed-loop step, the deviation from the output's own level before the step plus the step
+let finish = step_at + span * tick
+tran $&tick $&finish 0 $&tick
+let reached = time[length(time) - 1]
+set rawplot = $curplot
+
+* linearize fills the whole requested span even after an aborted run, so the end is read from
+* the raw points. every comparison is written so that a vector that fails to evaluate leaves
+* settled at 0.
+linearize v(out)
+let settled = 0
+let start = step_at / tick
+let samples = length(time)
+let reached = {$rawplot}.reached
+if (samples = start + span + 1) & (reached >= (step_at + span * tick) * (1 - 1e-9))
+  let deviation = v(out) - v(out)[start - 1] - step
+  let quarter = span / 4
+  let last = samples - 1
+  let late = vecmax(abs(deviation[start + 3 * quarter, last]))
+  let before = vecmax(abs(deviation[start + 2 * quarter, start + 3 * quarter]))
+  let step_end_pct = 100 * abs(deviation[last]) / step
+  let step_late_pct = 100 * late / step
+  if (step_end_pct <= 1) & ((late <= 1e-3 * step) | (late <= 1.2 * before))
+    let settled = 1
+  end
+  print settled step_end_pct step_late_pct
+  if before > 0
+    let step_growth = late / before
+    print step_growth
+  end
+else
+  echo "error: the step ended at $&reached s, short of its window"
+end
+set stepplot = $curplot
+
+setplot $loopplot
+let settled = {$stepplot}.settled
+if gain_db <= 0
+  echo "note: the loop gain is below 0 dB at the lowest frequency, so no crossing figures"
+else
+  if crossings = 0
+    echo "note: the loop gain never crosses 0 dB in the sweep, so no crossing figures"
+  else
+    print gbw_mhz
+    if peaks = 0
+      echo "note: the loop gain falls without a peak above the first crossing, so no peak_db"
+    else
+      print peak_db
+    end
+    if lowest < 1e9
+      let cl_peak_db = {$closedplot}.cl_peak_db
+      print cl_peak_db
+    else
+      echo "note: five times the first crossing lies above the sweep, so no cl_peak_db"
+    end
+  end
+end
+
+* a bode margin means nothing for a loop whose closed loop does not settle
+if settled = 1
+  if (gain_db > 0) & (crossings > 0)
+    print pm_deg
+    if axis = 0
+      echo "note: the phase never reaches -180 deg in the sweep, so no gain_margin_db"
+    else
+      print gain_margin_db
+    end
+  end
+else
+  echo "note: the closed-loop step has not settled, so pm_deg and gain_margin_db are printed as failing values"
+  if (gain_db > 0) & (crossings > 0)
+    echo "note: the probe's worst phase margin was $&pm_deg deg"
+  end
+  let pm_deg = -180
+  let gain_margin_db = -100
+  print pm_deg gain_margin_db
+end
+.endc
+.end

@@ -15,8 +15,8 @@ Two commands do all set-up on a fresh machine, from the root of a clone:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: makes the Python environment in .venv, builds the layouts (build/gds/) and schematics (cells/) of the central cells and of the amplifier's device rows, rb and Cm2, renders the amplifier's netlist from its design file, sweeps the gm/ID tables (build/gmid/, 6 to 12 minutes on two cores) and runs the sizing again into build/size/ |
-| `make test` | the build without the sizing, then the tests (pytest) and the sign-off run, and last the pending list |
+| `make` | the main job: makes the Python environment in .venv, builds the layouts (build/gds/) and schematics (cells/) of the central cells, of the amplifier's device rows, rb and Cm2 and of the whole amplifier clqc, renders the amplifier's netlist from its design file, sweeps the gm/ID tables (build/gmid/, 6 to 12 minutes on two cores) and runs the sizing again into build/size/ |
+| `make test` | the build without the sizing, then the tests (pytest), the sign-off run, the extracted node capacitances against the sizing's wiring allowance, and last the pending list |
 
 Both need `PDK_ROOT` to point at the folder that holds ihp-sg13g2. The Makefile sets
 `PDK=ihp-sg13g2` itself.
@@ -37,14 +37,16 @@ into .venv. Every one of them is served, so none has a stand-in.
 |---|---|---|
 | clqc_pair | the PMOS input pair (sg13_hv_pmos), common-centroid ABBA with one dummy at each end, inside a closed n-tap ring tied to the common source | inp, inn, d1, d2, s |
 | clqc_cm | the Cm1 array, 3 by 3 cap_cmim units of 28 um by 28 um, about 10.6 pF | top, bot |
-| device rows, clqc_rb, clqc_cm2 | the amplifier's device rows, rb and Cm2, drawn by `python -m hulq layout designs/clqc.json`. A row's name gives its type, length and finger width and an index, with p for a decimal point (clqc_n8x4_1, clqc_p0p5x10_1). The top cell clqc is not laid out yet. | the amplifier's nets that the cell joins, such as f1, f2, ibias and vss for clqc_n8x4_1 |
+| device rows, clqc_rb, clqc_cm2 | the amplifier's device rows, rb and Cm2, drawn by `python -m hulq layout designs/clqc.json`. A row's name gives its type, length and finger width and an index, with p for a decimal point (clqc_n8x4_1, clqc_p0p5x10_1). | the amplifier's nets that the cell joins, such as f1, f2, ibias and vss for clqc_n8x4_1 |
+| clqc | the whole amplifier: every cell above placed in one column with a channel of Metal2 tracks beside it and the supplies on Metal4, drawn by the same command from the [clqc_top] table | vdd, vss, inp, inn, out, ibias |
 
 `python -m hulq cells` reads specs/cells.toml, checks every value before it writes anything,
 writes a Magic script for each cell under build/layout/, runs Magic in batch to make
 build/gds/CELL.gds, and writes the schematic cells/CELL.spice from the same values.
 `python -m hulq layout designs/clqc.json` does the same for the amplifier's cells from the design
-file and the [clqc_rows] table of specs/cells.toml. The schematics are generated files and are
-committed.
+file and the [clqc_rows] and [clqc_top] tables of specs/cells.toml, and prints every route of the
+output current against the width and cuts it needs. The schematics are generated files and are
+committed. The top cell's schematic is the amplifier's netlist cells/clqc.spice.
 
 ## The amplifier
 

@@ -7,7 +7,7 @@ devices sg13_hv_nmos and sg13_hv_pmos and the MIM capacitor cap_cmim for supplie
 of "A Three-Stage Amplifier for Powering Big Capacitive Loads Using Buffered Asymmetric Dual
 Path with Cascode Miller Compensation" (section III). The schematic cells/clqc.spice is
 generated from the sized design designs/clqc.json, which the sizing run of runs/clqc_size wrote.
-The amplifier's top cell has no layout yet.
+The amplifier's top cell clqc is laid out from the same design file (section "Top cell").
 
 Topology
 --------
@@ -1517,6 +1517,138 @@ The cut counts follow Magic's rule for the kit's GDS output (0.19 um cuts at 0.2
 in an area at least 1.42 um wide on both sides). The GDS holds exactly the planned number of cuts
 in each of the 156 via areas of the top cell and of the output rows' finger stubs
 (runs/clqc_top, vias.txt, counted with KLayout).
+
+The top cell passes the kit's DRC deck and LVS with device sizes, 49 devices after parallel
+fingers are merged and 6 ports (``signoff run``), and it is extracted with wire resistance
+(parasitics = "rc"), 189 devices, 2127 resistors and 590 capacitors. Every node of the wiring
+allowance lies above it after extraction (runs/clqc_top, wiring.txt, ``make wiring``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - extracted (fF)
+     - allowance (fF)
+     - its cells alone (fF)
+     - its track and stubs by hand (fF)
+   * - v2
+     - 110.6
+     - 30
+     - 91.6
+     - 8.5
+   * - v3
+     - 42.2
+     - 20
+     - 26.3
+     - 6.7
+   * - f1
+     - 123.5
+     - 15
+     - 97.5
+     - 12.1
+   * - f2
+     - 197.0
+     - 15
+     - 167.5
+     - 13.2
+   * - b
+     - 41.3
+     - 15
+     - 29.8
+     - 5.3
+   * - out
+     - 205.0
+     - 50
+     - 168.2
+     - 29.4
+
+Most of it lies in the rows, where the buses of a net run beside those of others for the
+length of the row (finding T1 in "Design review"). Of f2's 46.7 fF to out, 46.5 fF lies in
+Cm1's own array, in parallel with Cm1. out lies beside v2 in the mnl row and beside v3 in the mpl
+row, 11.6 fF and 8.1 fF of coupling across an inverting gain (finding T2). The figure of v2 was
+compared with a hand calculation: its track and stubs by area and perimeter against the kit's
+Metal2 and Metal3 coefficients to the substrate (18.18 aF/um2 and 34.80 aF/um, 11.99 aF/um2 and
+31.35 aF/um), 8.48 fF, plus its five rows as extracted alone, 91.59 fF, give 100.07 fF against
+the extracted 110.65 fF, a ratio of 1.106 (runs/clqc_top, wiring.txt, where the other nodes
+lie between 1.04 and 1.28). The rest is the coupling of the stubs to the wires they cross and of
+the track to its neighbours, which the hand figure leaves out.
+
+Every row of clqc is judged on this extracted netlist from now on. The first run
+(runs/clqc_top, signoff.txt, 3378 s of spec on six cores) gives these worst figures over the
+rows' conditions, against the schematic figures of runs/clqc_size:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst after extraction
+     - at
+     - on the schematic
+   * - dc_gain
+     - at least 90 dB
+     - 140.03 dB
+     - ff, 10 pF, 125 C, 3.6 V, bias high
+     - 141.4 dB
+   * - gbw_1n
+     - at least 0.4 MHz
+     - 0.458 MHz
+     - ss, 125 C, 3.6 V, bias low
+     - 0.452 MHz
+   * - pm_10p
+     - at least 40 deg
+     - 104.57 deg
+     - fs, 125 C, 3.0 V, bias high
+     - 103.5 deg
+   * - pm_1n
+     - at least 40 deg
+     - 46.09 deg
+     - ff, -40 C, 3.6 V, bias low
+     - 48.5 deg
+   * - slew_1n
+     - at least 0.15 V/us
+     - 0.854 V/us
+     - ss, 125 C, 3.0 V, bias low
+     - 0.872 V/us
+   * - iq
+     - at most 40 uA
+     - 32.16 uA
+     - ss, 125 C, 3.0 V, bias high
+     - 32.13 uA
+   * - offset (3 sigma of 40 samples)
+     - within 8 mV
+     - -8.294 mV, missed
+     - tt, 125 C, 3.6 V
+     - -6.36 mV
+   * - settled
+     - 1
+     - 1 at all 270 conditions
+     -
+     - 1
+   * - cl_peak
+     - at most 0 dB
+     - 6.97 dB, missed at 90 of 270 conditions
+     - ff, 10 pF, 125 C, 3.0 V, bias low
+     - -2.24 dB
+   * - iq_mismatch (3 sigma of 40 samples)
+     - at most 40 uA
+     - 36.60 uA
+     - tt, -40 C, 3.0 V, bias high
+     - 38.69 uA
+
+Of the stretch rows, gain_margin_10p is missed at all 90 conditions (2.95 dB against 6 dB at ff,
+125 C, 3.0 V, bias low), psrr_1k at 5 of 30 (56.25 dB at ff, 125 C, 3.6 V) and noise_1k at all
+ten (282.98 nV/rtHz at ss, 125 C), and pm_100p (101.05 deg) and gain_margin_1n (9.76 dB) are met.
+cl_peak is missed at every one of the 90 conditions at 10 pF and met at every condition at 100 pF
+and 1 nF (runs/clqc_top, signoff.txt, and the loop runs' logs). What the schematic did not hold is the wiring of v2, v3 and b
+above their allowance and the coupling of out to v2 and v3 (findings T1 and T2); which of them
+sets the 10 pF peak has not been run apart. The offset moves
+with the new draw of every finger as an instance of its own (finding L1). Both wait for the
+re-sizing after layout, which takes the extracted capacitances as its allowance.
+
+The top cell is 115.68 um by 371.04 um in its plan, and signoff reads its area as 43126 um2 from
+the GDS, against the stretch row's 30000 um2 (hulq:miss:area). The cells themselves fill 44 % of
+it, because the column is as wide as the input pair and most rows are far narrower.
 
 Open items
 ----------

@@ -1,13 +1,12 @@
-import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .. import design as designs
 from .. import magic, params
 from ..cells import cm, pair
 from . import capacitor, resistor, row
 from .current import Route
-from .cell import Cell, LayoutError, nm, um
+from .cell import LayoutError, nm, um
 
 NAME = "clqc"
 SECTION = "clqc_top"
@@ -27,7 +26,7 @@ CAPACITOR_CLEAR = 1500
 PIN = 600
 
 # the via stack from a plate down to a trunk: cut area and pad of each layer, in nm
-STACK_VIA = {"via5": 900, "via4": 600, "via3": 600, "via2": 600, "via1": 200}
+STACK_VIA = {"via5": 900, "via4": 600, "via3": 600, "via2": 600}
 STACK_PAD = {"m5": 1300, "m4": 900, "m3": 900, "m2": 900}
 PLATE_OVER = 1300
 SHEET_TAP = 2500
@@ -56,10 +55,12 @@ class Settings:
 
 @dataclass(frozen=True)
 class Reach:
-    """where a net of a placed cell can be reached, in the cell's own nm"""
+    """where a net of a placed cell can be reached, in the cell's own nm, and the cell's own name
+    of the net"""
     net: str
     kind: str
     rect: tuple
+    port: str
 
 
 @dataclass
@@ -140,14 +141,14 @@ def instances(chosen):
 
 
 def row_cell(plan):
-    reaches = [Reach(net, "bus", tuple(bus)) for (_, net), bus in plan.buses.items()]
+    reaches = [Reach(net, "bus", tuple(bus), net) for (_, net), bus in plan.buses.items()]
     return Placed(plan.spec.name, plan.bbox, reaches, rail=plan.rail, plan=plan)
 
 
 def pair_cell(values, nets):
     plan = pair.Plan(values)
     names = dict(zip(pair.PORTS, nets))
-    reaches = [Reach(names[port], "bus", tuple(plan.buses[port])) for port in pair.PORTS]
+    reaches = [Reach(names[port], "bus", tuple(plan.buses[port]), port) for port in pair.PORTS]
     return Placed(pair.NAME, plan.bbox, reaches, plan=plan)
 
 
@@ -156,18 +157,18 @@ def capacitor_cell(name, values, nets):
     top, bottom = nets
     sheet = tuple(nm(value) for value in shapes["sheet"])
     bus = tuple(nm(value) for value in shapes["top_bus"])
-    reaches = [Reach(top, "plate", bus), Reach(bottom, "sheet", sheet)]
+    reaches = [Reach(top, "plate", bus, "top"), Reach(bottom, "sheet", sheet, "bot")]
     bbox = (0, 0) + tuple(nm(value) for value in shapes["size"])
     return Placed(name, bbox, reaches)
 
 
 def resistor_cell(plan):
     first, last = resistor.PORTS
-    reaches = [Reach(first, "head", plan.head(0, True)), Reach(last, "ring", plan.ring)]
+    reaches = [Reach(first, "head", plan.head(0, True), first), Reach(last, "ring", plan.ring, last)]
     return Placed(resistor.NAME, plan.bbox, reaches, rotate=True, plan=plan)
 
 
-def owners(placed, chosen):
+def owners(placed):
     """the order's entries that each cell answers to: a device it holds, or its part"""
     parts = {pair.NAME: {"pair"}, cm.NAME: {"cm1"}, capacitor.NAME: {"cm2"}, resistor.NAME: {"rb"}}
     found = {}
@@ -183,20 +184,19 @@ class Plan:
     """placement and wiring of the whole amplifier, in nm"""
 
     def __init__(self, placed, chosen, top_settings, densities):
-        self.chosen = chosen
         self.ports, _ = instances(chosen)
         self.densities = densities
         self.gap = nm(top_settings.gap)
         self.shapes_list = []
         self.routes_list = []
-        self.cells = self.order(placed, chosen, top_settings.order)
+        self.cells = self.order(placed, top_settings.order)
         self.place()
         self.place_straps()
         self.place_tracks(top_settings.tracks)
         self.wire()
 
-    def order(self, placed, chosen, order):
-        held = owners(placed, chosen)
+    def order(self, placed, order):
+        held = owners(placed)
         known = set().union(*held.values())
         unknown = [entry for entry in order if entry not in known]
         if unknown:

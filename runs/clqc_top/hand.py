@@ -16,8 +16,10 @@ for net in nets:
              if layer == "m3" and rect[2] == trunk[2] + top.STUB_OVER]
     route = (float(wiring.substrate_capacitance([tuple(value / 1000 for value in trunk)], "metal2"))
              + float(wiring.substrate_capacitance(stubs, "metal3")))
-    holders = [cell.name for cell in plan.cells if cell.plan and any(reach.net == net for reach in cell.reaches)]
-    inside = sum(float(wiring.node_capacitance(wiring.read(folder / f"{name}.spice"), net)) for name in holders)
+    ports = {cell.name: reach.port for cell in plan.cells for reach in cell.reaches if reach.net == net}
+    holders = list(ports)
+    inside = sum(float(wiring.node_capacitance(wiring.read(folder / f"{name}.spice"), port))
+                 for name, port in ports.items())
     extracted = float(wiring.node_capacitance(whole, net))
     hand = route + inside
     print(f"{net}: extracted {extracted:.2f} fF; hand {hand:.2f} fF, of which the route "

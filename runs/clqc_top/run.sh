@@ -37,4 +37,4 @@ signoff extract signoff/clqc.toml clqc clqc_pair clqc_cm clqc_cm2 clqc_rb \
     $(.venv/bin/python -c "import json; print(' '.join(c['name'] for c in json.load(open('build/layout/clqc/clqc.json'))['cells']))") \
     > /dev/null
 .venv/bin/python -m hulq.checks.wiring build/extracted/clqc.spice --spec specs/clqc.toml > "$here/wiring.txt"
-.venv/bin/python "$here/hand.py" build/extracted v2 >> "$here/wiring.txt"
+.venv/bin/python "$here/hand.py" build/extracted v2 v3 f1 f2 b out >> "$here/wiring.txt"

@@ -1197,8 +1197,9 @@ the noise deck keeps the default solver. tests/test_loop_sparse.py holds the dec
 dense deck of 2000 points a decade (tests/cases/loop_dense.sp, with the same solver) at tt with
 10 pF, 100 pF and 1 nF, ss with 1 nF and ff with 10 pF on the schematic, and requires the same
 names and notes from both and every figure within 0.001 dB or deg, gbw_mhz within 0.001 % and
-cl_peak_db within 0.01 dB. One run at tt on one thread takes 3.3 s on the schematic, where the
-dense deck took 5.2 s.
+cl_peak_db within 0.01 dB. Without KLU, one run at tt on one thread took 3.3 s on the
+schematic against the dense deck's 5.2 s. On the extracted netlist at tt with 10 pF the deck
+takes about 34 s with KLU, where the dense deck took about 77 s with the default solver.
 
 .. list-table::
    :header-rows: 1
@@ -1645,6 +1646,40 @@ above their allowance and the coupling of out to v2 and v3 (findings T1 and T2);
 sets the 10 pF peak has not been run apart. The offset moves
 with the new draw of every finger as an instance of its own (finding L1). Both wait for the
 re-sizing after layout, which takes the extracted capacitances as its allowance.
+
+With the amplifier extracted, .ci/run no longer ends within 60 minutes on two cores
+(hulq:budget:ci_two_cores). On a fresh clone pinned to two cores it took 9580 s (runs/ci_timing,
+two_cores.txt), and on six cores 4122 s (six_cores.txt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - two cores (s)
+     - six cores (s)
+   * - Python environment, cells, layout and netlist
+     - 78
+     - 52
+   * - gm/ID tables
+     - 624
+     - 523
+   * - pytest (658 cases, 6 expected failures)
+     - 299
+     - 209
+   * - drc, lvs and pex of the 17 cells
+     - 97
+     - 31
+   * - spec, of which 290 loop runs, 90 slew, 690 dc, 30 psrr and 10 noise
+     - 8571
+     - 3333
+
+The spec stage's runs took 17026 core-seconds on two cores: loop 11552 (39.8 s a run), slew
+2787 (31.0 s), dc 2497 (3.6 s), psrr 138 and noise 52. The extracted netlist holds 189 devices
+and 2127 resistors, and every run solves its operating point by gmin stepping, once for each
+analysis of the loop deck. What would bring CI back within its bound is a smaller extracted
+netlist or fewer solves, not fewer rows: the loop deck's four operating points and its 8 us
+transient of 2 ns steps are most of its run, and the netlist's resistors come from the wiring of
+every finger.
 
 The top cell is 115.68 um by 371.04 um in its plan, and signoff reads its area as 43126 um2 from
 the GDS, against the stretch row's 30000 um2 (hulq:miss:area). The cells themselves fill 44 % of

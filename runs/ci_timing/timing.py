@@ -19,9 +19,11 @@ def first(pattern):
     raise SystemExit(f"{log}: no line matches {pattern!r}")
 
 
+# make echoes no pytest line, so pytest starts where the tables end
 marks = [("python environment", first(r"-m venv")), ("cells and layout", first(r"-m hulq cells")),
-         ("netlist and gm/ID tables", first(r"-m hulq (netlist|gmid)")), ("pytest", first(r"-m pytest")),
-         ("sign-off", first(r"signoff run")), ("wiring and pending", first(r"-m hulq.checks.wiring"))]
+         ("netlist and gm/ID tables", first(r"-m hulq (netlist|gmid)")),
+         ("pytest", first(r"^gmid: \d+ ngspice runs")), ("sign-off", first(r"signoff run")),
+         ("wiring and pending", first(r"-m hulq.checks.wiring"))]
 print(f"whole .ci/run: {end - start} s ({(end - start) / 60:.1f} min)")
 for (name, stamp), (_, following) in zip(marks, marks[1:] + [("end", end)]):
     print(f"  {name}: {following - stamp} s")

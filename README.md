@@ -54,9 +54,9 @@ cells/clqc.spice is the amplifier's schematic and instantiates clqc_pair and clq
 generated from the sizes and branch currents in designs/clqc.json by
 `python -m hulq netlist designs/clqc.json`, which checks the whole design file before it writes
 anything and renders the template hulq/templates/clqc.spice.j2. The netlist is committed, and the
-tests fail when it differs from what the design file gives. Its device rows, rb and Cm2 are
-drawn, but the top cell is not laid out yet, so signoff measures the specification's rows on the
-schematic. Its page is doc/clqc.rst.
+tests fail when it differs from what the design file gives. The top cell clqc is laid out whole
+and extracted with wire resistance, so signoff measures the specification's rows on the extracted
+netlist. Its page is doc/clqc.rst.
 
 | bench | deck | figures |
 |---|---|---|

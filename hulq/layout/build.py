@@ -175,9 +175,9 @@ def top_cell(chosen, spec_path, made, lef, table):
                top.capacitor_cell(capacitor.NAME, capacitor.values(chosen, spec_path), nets["cm2"]),
                top.resistor_cell(by_name[resistor.NAME].plan)]
     plan = top.Plan(placed, chosen, top.settings(spec_path), table)
-    rows = current.check(plan.routes(), {}, lef)
-    report = {**plan.report(), "routes": current.describe(rows),
-              "routes_short": [row.name for row in current.failures(rows)]}
+    checked = current.check(plan.routes(), {}, lef)
+    report = {**plan.report(), "routes": current.describe(checked),
+              "routes_short": [route.name for route in current.failures(checked)]}
     gds = {cell.name: f"../../gds/{cell.name}.gds" for cell in plan.cells}
     return Cell(top.NAME, top.draw(plan, gds), None, report, plan=plan)
 

@@ -286,13 +286,7 @@ class Plan:
 
     def net_current(self, net):
         """the largest current that any one cell brings to a net"""
-        largest = 0.0
-        for cell in self.cells:
-            if cell.rail:
-                for line in range(cell.plan.spec.lines):
-                    if (line, net) in cell.plan.buses:
-                        largest = max(largest, cell.plan.carried(line, net))
-        return largest
+        return max((self.carried(cell, net) for cell in self.cells if cell.rail), default=0.0)
 
     # wiring
 

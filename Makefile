@@ -53,7 +53,8 @@ $(TABLES): benches/gmid.sp.j2 benches/rppd.sp.j2 benches/cmim.sp.j2 $(SPEC) hulq
 	$(PYTHON) -m hulq gmid --spec $(SPEC) --build build/gmid
 
 # the sizing run of runs/clqc_size again, from the first cut, into build/size; the committed
-# design is that run's result, and nothing else here sizes
+# design is that run's result with its damping branch mended after extraction, and nothing else
+# here sizes
 size: cells netlist tables
 	$(PYTHON) -m hulq size $(SPEC) --design runs/clqc_size/first_cut.json --folder build/size \
 		--write-design build/size/clqc.json --write-cells build/size/cells.toml

@@ -6,8 +6,10 @@ devices sg13_hv_nmos and sg13_hv_pmos and the MIM capacitor cap_cmim for supplie
 3.6 V and -40 to 125 C. It follows the cascode Miller compensation with local Q-factor control
 of "A Three-Stage Amplifier for Powering Big Capacitive Loads Using Buffered Asymmetric Dual
 Path with Cascode Miller Compensation" (section III). The schematic cells/clqc.spice is
-generated from the sized design designs/clqc.json, which the sizing run of runs/clqc_size wrote.
-The amplifier's top cell clqc is laid out from the same design file (section "Top cell").
+generated from the design file designs/clqc.json, which holds the design of the sizing run of
+runs/clqc_size with its damping branch mended after extraction (section "Damping after
+extraction"). The amplifier's top cell clqc is laid out from the same design file (section "Top
+cell").
 
 Topology
 --------
@@ -88,7 +90,7 @@ Ports
 Devices
 -------
 
-The table holds the sized design of designs/clqc.json. W is the total width over all fingers,
+The table holds the design of designs/clqc.json. W is the total width over all fingers,
 and I is the designed drain current of each device at 1 uA into ibias, from the branch currents
 of the design file. The first cut, before the sizing, is kept as runs/clqc_size/first_cut.json,
 with its operating point in runs/clqc_loop (devices.txt), and the sizing's changes are listed
@@ -176,38 +178,38 @@ under Sizing.
      - first-stage mirror
    * - md
      - nmos
-     - 12
+     - 16
      - 8
-     - 3
-     - 1.5
+     - 4
+     - 2.0
      - damping current
    * - mg2
      - nmos
-     - 16
+     - 24
      - 1
-     - 2
-     - 1.5
+     - 3
+     - 2.0
      - common gate of -Gma2
    * - mpg, mpg2
      - pmos
      - 8
      - 0.5
      - 1
-     - 1.5
+     - 2.0
      - damping mirror
    * - mpgc, mpoc
      - pmos
-     - 56
+     - 24
      - 0.5
-     - 7
-     - 1.5
+     - 3
+     - 2.0
      - cascodes of the damping mirror
    * - mr
      - nmos
-     - 12
+     - 16
      - 8
-     - 3
-     - 1.5
+     - 4
+     - 2.0
      - matched return of the damping current
    * - mn2
      - nmos
@@ -254,10 +256,11 @@ Current budget
 --------------
 
 The plan's budget of 30 uA was moved where the damping loop and the Gma1 ratio needed it, first
-by hand in the first cut and then by the sizing. The sized design carries 1.5 uA in each of the
-two damping paths instead of 1 uA in all, and runs the second stage at 0.75 uA a branch with the
-output ratio raised from 10 to 14, which also weakens the path through v3 that drove the 10 pF
-inner loop. The table gives the designed currents at 1 uA into ibias.
+by hand in the first cut, then by the sizing and last by the mend after extraction. The design
+carries 2.0 uA in each of the two damping paths instead of 1 uA in all, and runs the second stage
+at 0.75 uA a branch with the output ratio raised from 10 to 14, which also weakens the path
+through v3 that drove the 10 pF inner loop. The table gives the designed currents at 1 uA into
+ibias.
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +282,7 @@ inner loop. The table gives the designed currents at 1 uA into ibias.
      - 5.5
    * - damping branch with its matched return
      - mpg, mpg2
-     - 3.0
+     - 4.0
    * - second stage, both branches
      - mp2a, mp2b
      - 1.5
@@ -288,10 +291,7 @@ inner loop. The table gives the designed currents at 1 uA into ibias.
      - 10.5
    * - total, the current fed to ibias included
      -
-     - 29.0
-
-The dc bench reads 27.31 uA at tt, 27 C, 3.3 V with nominal bias (runs/clqc_noise,
-variants.txt), and the worst of the iq row is given under Sizing.
+     - 30.0
 
 On the first cut gm1 of one input device was 36.3 uS and the source transconductance of mc2
 (Gma1) 76.7 uS, a ratio of 2.11, reached by lengthening the pair to 2 um (two units of 30 um
@@ -670,10 +670,11 @@ is that ngspice's AC drain current from the gate parts from the operating point'
 transcapacitance by a share that grows with the finger count (8 % at 20 nmos fingers in
 test_capacitances_match_an_ac_measurement), which the tables do not hold.
 
-On the sized design test_agreement passes at all six points. The closed-loop peak at 1 nF, some
-30 dB under 0 dB, is read 1.0 to 1.6 dB under the bench (-31.1, -29.3 and -32.7 dB against
--29.6, -28.3 and -31.1 dB at tt, ss and ff), so test_closed_loop_peak is an expected failure at
-1 nF, listed as hulq:miss:model_cl_peak_1n.
+On the design of designs/clqc.json test_agreement and test_closed_loop_peak pass at all six
+points. On the design of the sizing run the closed-loop peak at 1 nF, some 30 dB under 0 dB, is
+read 1.0 to 1.6 dB under the bench (-31.1, -29.3 and -32.7 dB against -29.6, -28.3 and -31.1 dB
+at tt, ss and ff), so test_closed_loop_peak_of_the_sized_design is an expected failure, listed as
+hulq:miss:model_cl_peak_1n.
 
 Sizing
 ------
@@ -768,8 +769,10 @@ samples (2.51 uA, runs/clqc_pelgrom iq_samples.txt), and the sign-off's 40 seeds
 times as much. For the offset the 40 seeds read 0.947 times the model's sigma (runs/clqc_size,
 ratios.txt).
 
-The committed design comes from the sizing command of runs/clqc_size/run.sh, which wrote
-designs/clqc.json and the Cm1 side in specs/cells.toml (report.txt). The steps of run.sh were run
+The design of the sizing run comes from the sizing command of runs/clqc_size/run.sh, which wrote
+it as designs/clqc.json, kept now as runs/clqc_size/sized.json, and the Cm1 side in
+specs/cells.toml (report.txt). designs/clqc.json holds that design with its damping branch
+mended after extraction (section "Damping after extraction"). The steps of run.sh were run
 one at a time: the sample ratios, the sizing, the list of changes (changes.txt) and a whole
 ``signoff run signoff/clqc.toml``, whose table is kept as table.md. ``make`` runs the same sizing
 again into build/size. The sizing took about 40 minutes on seven model workers.
@@ -1130,7 +1133,8 @@ point from a transient that has not settled.
      - benches/loop.sp
      - gain_db, gbw_mhz, pm_deg, gain_margin_db and peak_db of the loop gain of the unity-gain
        buffer with the input at VDD/2, cl_peak_db of its closed loop, and settled,
-       step_end_pct, step_late_pct and step_growth of a 10 mV closed-loop step
+       step_end_pct, step_late_pct and step_growth of a closed-loop step, 10 mV unless a row
+       sets another
    * - psrr
      - benches/psrr.sp
      - psrr_db, the supply rejection at 1 kHz of the unity-gain buffer with the input at VDD/2,
@@ -1187,7 +1191,11 @@ at 0.002 is read within 0.2 dB. cl_peak_db is the largest of the sampled values 
 vertices. A transient then steps the input by 10 mV at 200 ns and runs 4000 steps of 2 ns
 beyond it. That window of 8 us holds 20 time constants of the least crossing that the 1 nF rows
 allow (0.4 MHz). The deviation is the output less its own level just before the step and less
-the step, so the offset does not enter.
+the step, so the offset does not enter. A row can set the parameter step to another size, and
+a negative one falls. With centre = 1 the step is centred on VDD/2, and with sweep = 0 the deck
+runs the step alone and prints only the step's figures. A 5 ns time step is too coarse for the
+step, because it let the lasting ring of the sizing run's design after a 50 mV step at tt decay
+(runs/clqc_damping, timestep.txt).
 
 The scans of the loop gain work on whole vectors, because reading single points from a plot that
 holds every node of the netlist took seconds. The decks dc, slew, psrr and loop solve with KLU,
@@ -1207,9 +1215,10 @@ takes about 34 s with KLU, where the dense deck took about 77 s with the default
    * - figure
      - meaning
    * - settled
-     - 0 where the deviation at the end of the window exceeds 1 % of the step, or where the
+     - 0 where the deviation at the end of the window exceeds 1 % of the step, where the
        peak deviation of the last quarter exceeds 0.1 % of the step and 1.2 times the peak of
-       the quarter before, and 1 otherwise
+       the quarter before, or where the last quarter swings through zero and its peak exceeds
+       1 % of the step, and 1 otherwise
    * - step_end_pct
      - deviation at the end of the window, in % of the step
    * - step_late_pct
@@ -1219,13 +1228,26 @@ takes about 34 s with KLU, where the dense deck took about 77 s with the default
 
 The floor keeps solver noise on a settled output from reading as growth (finding C1), and the
 quarter-to-quarter factor catches a slowly diverging loop (finding D3). A loop that grows by
-less than 1.2 times a quarter and ends under 1 % of the step passes. Where settled is 0 the
+less than 1.2 times a quarter and ends under 1 % of the step passes. A ring that lasts can end
+near its own zero, so a last quarter that swings through zero must also peak within 1 % of the
+step, while a slow tail keeps its sign and is judged by its end alone. Where settled is 0 the
 deck prints pm_deg = -180 and gain_margin_db = -100, values that fail their rows, because a
 Bode margin says nothing about a loop that does not settle. The deck reads the last point of
 the raw transient before it resamples the output on the 2 ns grid, because the resampling
 fills the whole window even after an aborted run, and where the run stopped short it prints an
 error and no settled. Each comparison is written so that a vector that fails to evaluate
 leaves settled at 0.
+
+A step of 50 mV or more drives the inner nodes to their limits, where a loop with little gain
+margin left can ring for good around an operating point that is stable in the small, and a
+10 mV step never shows that. The rows settled_large, settled_large_100p and settled_large_1n
+therefore step the input by 50 mV, 0.2 V and 1 V rising and falling, each centred on VDD/2, and
+run the step alone. settled_large holds them at 10 pF on the grid of pm_10p, the other two at
+100 pF at ff and 125 C and at 1 nF at ff and -40 C, at 3.0 and 3.6 V and both bias ends, where
+the margins at those loads are least. settled_mismatch runs the whole deck with a 0.2 V step on
+40 fixed-seed mismatch samples at ff, 125 C, 3.0 V with the bias 15 % low, where the 10 pF gain
+margin is least, and holds the gain margin of every sample above 0 dB. The deck prints that
+margin as -100 dB where the step has not settled, so the one figure holds both.
 
 Layout
 ------
@@ -1269,7 +1291,7 @@ devices. The tool prints the centroid offset of every group over all the cells t
 the placements in the drawn scripts and fails where the drawn offset differs from the printed
 one by more than 5 nm or a line lacks its end dummies.
 
-The rows of the sized design are these (runs/clqc_layout, clqc.rows.txt, made by its run.sh).
+The rows of the design are these (runs/clqc_damping, rows.txt, made by its run.sh).
 Line 0 is the lower line, d a dummy.
 
 .. list-table::
@@ -1291,10 +1313,10 @@ Line 0 is the lower line, d a dummy.
      - 77.70 by 21.87
      - 1699.3
    * - clqc_n8x4_3
-     - md 3, mr 3
-     - d mr md mr d over d md mr md d
-     - 49.86 by 19.87
-     - 990.7
+     - md 4, mr 4
+     - d mr md mr md d over d md mr md mr d
+     - 58.94 by 19.87
+     - 1171.1
    * - clqc_n8x6_1
      - mn3 1
      - d mn3 d
@@ -1306,10 +1328,10 @@ Line 0 is the lower line, d a dummy.
      - 29.10 by 19.78
      - 575.6
    * - clqc_n1x8_1
-     - mg2 2
-     - d mg2 mg2 d
-     - 10.38 by 14.78
-     - 153.4
+     - mg2 3
+     - d mg2 (3) d
+     - 12.46 by 14.78
+     - 184.2
    * - clqc_n0p7x2_1
      - mnl 14, mn2 1
      - d mnl (7) mn2 mnl (7) d
@@ -1326,10 +1348,10 @@ Line 0 is the lower line, d a dummy.
      - 20.32 by 16.72
      - 339.8
    * - clqc_p0p5x8_1
-     - mpg 1, mpg2 1, mpgc 7, mpoc 7
-     - d mpg mpg2 mpgc (7) mpoc (7) d
-     - 32.44 by 18.72
-     - 607.3
+     - mpg 1, mpg2 1, mpgc 3, mpoc 3
+     - d mpg mpg2 mpgc (3) mpoc (3) d
+     - 19.80 by 18.72
+     - 370.7
    * - clqc_p1x4_1
      - mp2a 1, mp2b 1
      - d mp2a mp2b d
@@ -1342,7 +1364,7 @@ Line 0 is the lower line, d a dummy.
      - 294.9
 
 The matched groups and their centroid offsets, as the tool prints them and the script check
-reads them back (runs/clqc_layout, clqc.groups.txt and clqc.check.txt):
+reads them back (runs/clqc_top, layout.txt):
 
 .. list-table::
    :header-rows: 1
@@ -1356,9 +1378,9 @@ reads them back (runs/clqc_layout, clqc.groups.txt and clqc.check.txt):
      - clqc_n8x4_1, clqc_n8x4_2
      - 1.367, in y
    * - md, mr
-     - 3 and 3
+     - 4 and 4
      - clqc_n8x4_3
-     - 4.347, in y
+     - 0
    * - mp1a, mp1b
      - 1 and 1
      - clqc_p3x9_1
@@ -1378,9 +1400,11 @@ reads them back (runs/clqc_layout, clqc.groups.txt and clqc.check.txt):
 
 ms1 and ms2 are centred in x, and only the five-column block leaves one finger more of each
 device on one line, so their offset is 1/11 of that cell's line distance. The one-finger pairs
-are one finger pitch apart, which no order can mend, and md and mr have odd counts, so both
-wait for the sizing after layout to give matched groups counts that centre (finding L5 in
-"Design review"). The first cut (runs/clqc_size/first_cut.json), with other finger counts,
+are one finger pitch apart, which no order can mend, and wait for a sizing that gives matched
+groups counts that centre (finding L5 in "Design review"). md and mr, at four fingers each, stand
+cross-coupled on two lines and share one centroid. In the design of the sizing run they had three
+fingers each, md mr md over mr md mr, 4.347 um apart in y (runs/clqc_layout, clqc.rows.txt and
+clqc.groups.txt). The first cut (runs/clqc_size/first_cut.json), with other finger counts,
 gives other rows from the same rule: ms1 and ms2 at 9 each (offset 1.671 um), md and mr and
 mp1a and mp1b at 4 and 2 each in A B B A or cross-coupled order (offset 0), mnl at 20 fingers
 around mn2, and a cell of its own for mpg and mpg2, whose 1 um length differs from their
@@ -1441,7 +1465,7 @@ schematic of the top cell is cells/clqc.spice, rendered from the design file.
 
 The cells stand in one column from south to north, in the order of the table's entries, each
 entry a device or a part (pair, cm1, cm2, rb) and each cell placed at the first entry that names
-something it holds. The sized design gives this order: Cm1, the tail and bias PMOS row, the two
+something it holds. The design gives this order: Cm1, the tail and bias PMOS row, the two
 first-stage sink rows, the input pair, the cascodes, the first-stage mirror, the damping mirror,
 the output NMOS row, the damping sinks, mg2, Cm2, the second-stage mirror, mn3, the output PMOS
 row and rb, which is turned a quarter. Cm1 is placed away from the input pair with the tail row
@@ -1471,7 +1495,7 @@ gives them (finding L3 of the design review). The rows widen every bus and finge
 carries such a current to the kit's densities, which the tool reads from the kit's technology LEF
 (2 mA/um on Metal2 to Metal5, 0.4 mA a cut on Via1 to Via4). Before anything is written the tool
 prints every route of these currents with its narrowest width and fewest cuts against what the
-current needs, and it refuses a layout where one falls short. On the sized design all 11 routes
+current needs, and it refuses a layout where one falls short. On the design all 11 routes
 hold (runs/clqc_top, layout.txt):
 
 .. list-table::
@@ -1521,7 +1545,7 @@ in each of the 156 via areas of the top cell and of the output rows' finger stub
 
 The top cell passes the kit's DRC deck and LVS with device sizes, 49 devices after parallel
 fingers are merged and 6 ports (``signoff run``), and it is extracted with wire resistance
-(parasitics = "rc"), 189 devices, 2127 resistors and 590 capacitors. Every node of the wiring
+(parasitics = "rc"), 184 devices, 2088 resistors and 586 capacitors. Every node of the wiring
 allowance lies above it after extraction (runs/clqc_top, wiring.txt, ``make wiring``):
 
 .. list-table::
@@ -1533,10 +1557,10 @@ allowance lies above it after extraction (runs/clqc_top, wiring.txt, ``make wiri
      - its cells alone (fF)
      - its track and stubs by hand (fF)
    * - v2
-     - 110.6
+     - 95.1
      - 30
-     - 91.6
-     - 8.5
+     - 77.6
+     - 8.6
    * - v3
      - 42.2
      - 20
@@ -1553,10 +1577,10 @@ allowance lies above it after extraction (runs/clqc_top, wiring.txt, ``make wiri
      - 167.5
      - 13.2
    * - b
-     - 41.3
+     - 52.5
      - 15
-     - 29.8
-     - 5.3
+     - 38.7
+     - 5.7
    * - out
      - 205.0
      - 50
@@ -1569,14 +1593,15 @@ Cm1's own array, in parallel with Cm1. out lies beside v2 in the mnl row and bes
 row, 11.6 fF and 8.1 fF of coupling across an inverting gain (finding T2). The figure of v2 was
 compared with a hand calculation: its track and stubs by area and perimeter against the kit's
 Metal2 and Metal3 coefficients to the substrate (18.18 aF/um2 and 34.80 aF/um, 11.99 aF/um2 and
-31.35 aF/um), 8.48 fF, plus its five rows as extracted alone, 91.59 fF, give 100.07 fF against
-the extracted 110.65 fF, a ratio of 1.106 (runs/clqc_top, wiring.txt, where the other nodes
+31.35 aF/um), 8.56 fF, plus its five rows as extracted alone, 77.58 fF, give 86.14 fF against
+the extracted 95.12 fF, a ratio of 1.104 (runs/clqc_top, wiring.txt, where the other nodes
 lie between 1.04 and 1.28). The rest is the coupling of the stubs to the wires they cross and of
-the track to its neighbours, which the hand figure leaves out.
+the track to its neighbours, which the hand figure leaves out. The allowance names none of the
+damping mirror's nodes dgc, dgs and dgo (section "Damping after extraction").
 
-Every row of clqc is judged on this extracted netlist from now on. The first run
-(runs/clqc_top, signoff.txt, 3378 s of spec on six cores) gives these worst figures over the
-rows' conditions, against the schematic figures of runs/clqc_size:
+Every row of clqc is judged on this extracted netlist. The sign-off run of runs/clqc_damping
+(signoff.txt and table.md, 4637 s of spec on eight cores beside other runs) gives these worst
+figures over the rows' conditions:
 
 .. list-table::
    :header-rows: 1
@@ -1585,67 +1610,64 @@ rows' conditions, against the schematic figures of runs/clqc_size:
      - limit
      - worst after extraction
      - at
-     - on the schematic
    * - dc_gain
      - at least 90 dB
-     - 140.03 dB
-     - ff, 10 pF, 125 C, 3.6 V, bias high
-     - 141.4 dB
+     - 142.44 dB
+     - ff, 10 pF, 125 C, 3.6 V, bias low
    * - gbw_1n
      - at least 0.4 MHz
-     - 0.458 MHz
+     - 0.469 MHz
      - ss, 125 C, 3.6 V, bias low
-     - 0.452 MHz
    * - pm_10p
      - at least 40 deg
-     - 104.57 deg
+     - 104.60 deg
      - fs, 125 C, 3.0 V, bias high
-     - 103.5 deg
    * - pm_1n
      - at least 40 deg
-     - 46.09 deg
+     - 43.24 deg
      - ff, -40 C, 3.6 V, bias low
-     - 48.5 deg
    * - slew_1n
      - at least 0.15 V/us
-     - 0.854 V/us
+     - 0.848 V/us
      - ss, 125 C, 3.0 V, bias low
-     - 0.872 V/us
    * - iq
      - at most 40 uA
-     - 32.16 uA
+     - 33.31 uA
      - ss, 125 C, 3.0 V, bias high
-     - 32.13 uA
    * - offset (3 sigma of 40 samples)
      - within 8 mV
-     - -8.294 mV, missed
+     - -6.41 mV
      - tt, 125 C, 3.6 V
-     - -6.36 mV
    * - settled
      - 1
      - 1 at all 270 conditions
      -
+   * - settled_large
      - 1
+     - 1 at all 360 runs
+     - 10 pF, four steps
+   * - settled_large_100p, settled_large_1n
+     - 1
+     - 1 at all 32 runs
+     - ff, 100 pF and 1 nF
+   * - settled_mismatch (each of 40 samples)
+     - gain margin at least 0 dB
+     - 4.01 dB
+     - ff, 10 pF, 125 C, 3.0 V, bias low, sample 20
    * - cl_peak
      - at most 0 dB
-     - 6.97 dB, missed at 90 of 270 conditions
+     - -0.08 dB
      - ff, 10 pF, 125 C, 3.0 V, bias low
-     - -2.24 dB
    * - iq_mismatch (3 sigma of 40 samples)
      - at most 40 uA
-     - 36.60 uA
+     - 38.02 uA
      - tt, -40 C, 3.0 V, bias high
-     - 38.69 uA
 
-Of the stretch rows, gain_margin_10p is missed at all 90 conditions (2.95 dB against 6 dB at ff,
-125 C, 3.0 V, bias low), psrr_1k at 5 of 30 (56.25 dB at ff, 125 C, 3.6 V) and noise_1k at all
-ten (282.98 nV/rtHz at ss, 125 C), and pm_100p (101.05 deg) and gain_margin_1n (9.76 dB) are met.
-cl_peak is missed at every one of the 90 conditions at 10 pF and met at every condition at 100 pF
-and 1 nF (runs/clqc_top, signoff.txt, and the loop runs' logs). What the schematic did not hold is the wiring of v2, v3 and b
-above their allowance and the coupling of out to v2 and v3 (findings T1 and T2); which of them
-sets the 10 pF peak has not been run apart. The offset moves
-with the new draw of every finger as an instance of its own (finding L1). Both wait for the
-re-sizing after layout, which takes the extracted capacitances as its allowance.
+Of the stretch rows, gain_margin_10p is missed at 3 of 90 conditions (5.71 dB against 6 dB at ff,
+125 C, 3.0 V, bias low), psrr_1k at 6 of 30 (55.00 dB at ff, 125 C, 3.6 V) and noise_1k at all
+ten (334.05 nV/rtHz at ss, 125 C), and pm_100p (101.17 deg) and gain_margin_1n (8.84 dB) are met.
+The offset's 40 seeds are a draw of the netlist's own, which holds every finger as an instance
+(finding L1), so a change of any device draws them anew.
 
 With the amplifier extracted, .ci/run no longer ends within 60 minutes on two cores
 (hulq:budget:ci_two_cores). On a fresh clone pinned to two cores it took 9580 s (runs/ci_timing,
@@ -1685,19 +1707,142 @@ The top cell is 115.68 um by 371.04 um in its plan, and signoff reads its area a
 the GDS, against the stretch row's 30000 um2 (hulq:miss:area). The cells themselves fill 44 % of
 it, because the column is as wide as the input pair and most rows are far narrower.
 
+Damping after extraction
+------------------------
+
+At 10 pF the closed loop holds a pair near 15 to 20 MHz, which the -Gma2 path damps. The current
+of Cm2 enters mg2 at b, and the damping mirror mpg, mpg2 with its cascodes mpgc and mpoc returns
+it into v2, so each of the nodes b, dgc, dgs and dgo adds a pole to that path, and their wiring
+after extraction decides how much gain margin the 10 pF loop keeps. With about 3 dB left, a step
+of 50 mV or more cuts off mn2, mnl and mg2 for part of each cycle, the damping is lost with them,
+and the output rings for good at 7 to 11 MHz around an operating point that is stable in the
+small. The rows settled_large and settled_mismatch hold against that (section "Benches").
+
+The design runs 2.0 uA in each damping path, where the sizing run's design ran 1.5 uA, which
+raises the transconductance of every device on the path, and gives the cascodes mpgc and mpoc
+three fingers of 8 um in place of seven. The shorter mirror row halves the wiring of dgs and dgo
+and cuts that of dgc by a quarter, and the narrower cascodes carry less junction and gate
+capacitance on all three nodes. mg2 has three fingers in place of two, so that its gate-source
+voltage, and with it the drain voltage of md, stays where it was at the higher current. b carries
+more wiring in return, from the longer rows of md and mg2.
+
+.. list-table:: Extracted wiring of the damping path (fF, runs/clqc_damping, mirror_wiring.txt)
+   :header-rows: 1
+
+   * - node
+     - design of the sizing run
+     - mended design
+   * - dgc
+     - 49.8
+     - 37.2
+   * - dgs
+     - 32.7
+     - 16.3
+   * - dgo
+     - 34.7
+     - 17.2
+   * - b
+     - 41.3
+     - 52.5
+
+The table gives the closed loop at 10 pF with a 0.2 V step from VDD/2 (runs/clqc_damping,
+variants.txt, made by its run.sh). The variants change the extracted netlist of the sizing run's
+design as named, and the mended design is laid out and extracted again. Each cell holds the
+closed-loop peak and the gain margin, or "rings" where the step has not settled.
+
+.. list-table:: Closed-loop peak and gain margin at 10 pF (dB)
+   :header-rows: 1
+
+   * - netlist
+     - tt, 27 C, 3.3 V
+     - ff, 125 C, 3.0 V, bias low
+     - ss with bcs passives, 125 C, 3.0 V, bias low
+     - ss, -40 C, 3.0 V, bias low
+   * - sizing run's design, as extracted
+     - 4.23, rings
+     - 6.97, 2.95
+     - 9.18, rings
+     - 5.97, rings
+   * - the same without the wiring of dgc, dgs, dgo
+     - -0.62, 6.00
+     - 2.08, 4.89
+     - 2.75, 4.56
+     - -1.19, 6.14
+   * - the same without the wiring of f1, f2
+     - 2.41, 4.51
+     - 3.78, 4.05
+     - 5.51, rings
+     - 4.97, rings
+   * - the same with 2.0 uA of damping current
+     - 0.05, 5.56
+     - 2.75, 4.53
+     - 3.80, 4.08
+     - 0.11, 5.43
+   * - the same with 2.5 uA of damping current
+     - -1.17, 6.33
+     - 1.75, 5.11
+     - 2.53, 4.71
+     - -1.71, 6.42
+   * - the same with mpg and mpg2 of four fingers
+     - 6.60, rings
+     - 12.00, rings
+     - 15.06, rings
+     - 8.31, rings
+   * - the same with mpgc and mpoc of three fingers
+     - 2.20, 4.53
+     - 4.47, 3.73
+     - 5.82, rings
+     - 3.42, rings
+   * - the same with three cascode fingers and 2.0 uA
+     - -1.15, 6.13
+     - 1.31, 5.13
+     - 2.02, 4.77
+     - -1.21, 6.05
+   * - mended design, laid out and extracted
+     - -2.18, 6.61
+     - -0.08, 5.71
+     - 0.51, 5.38
+     - -2.15, 6.51
+
+The wiring of the damping mirror accounts for most of the peak and that of f1 and f2 for less.
+More damping current settles the step at all four conditions and narrower cascodes at two, and
+both together lower the peak further. The mended design, whose mirror row is drawn again shorter,
+meets the closed-loop peak at the three conditions of the table that the sign-off's corners hold. At
+the crossing of ss transistors with bcs passives, which the sizing holds and the sign-off's
+corners do not, the peak is 0.51 dB.
+
+The damping current passes the mismatch of mpg and mpg2 into v2, and those devices are small
+(8 um by 0.5 um) so that dgc stays fast. The offset's share from them therefore grows with the
+current. On the sizing run's extracted netlist one more finger in md and mr (2.0 uA) moved the
+3 sigma offset of 40 seeds at tt, 125 C, 3.6 V from -8.29 to -9.71 mV, and two more (2.5 uA) to
+-10.81 mV. Four fingers in mpg and mpg2 brought it to -6.39 mV but slowed dgc so far that the
+step did not settle at any condition of the table (runs/clqc_damping, offset.txt). A netlist
+laid out again draws its mismatch anew, so the mended design's figures are a draw of their own.
+Its extracted netlist gives -6.41 to 4.71 mV at tt, 125 C, 3.6 V and -5.14 to 5.13 mV at tt,
+-40 C, 3.0 V, and the offset row holds at every condition (section "Top cell").
+
+In the bias solve over the binding rows' conditions mpg keeps 11 mV above its saturation voltage
+at worst (ss, 125 C, 3.0 V, bias low) and md 27 mV (ff, 125 C, 3.0 V, bias low), where the
+design of the sizing run kept 60 and 22 mV (runs/clqc_damping, bias_mended.txt and
+bias_sized.txt). At the crossings of transistor and passive corners mc2 lies 0.8 mV inside the
+triode region at ff transistors with wcs passives, 125 C, 3.6 V and the bias high, against
+0.9 mV for the design of the sizing run in the same solve (crossed.txt). The sizing's wiring
+allowance is unchanged, so it names none of dgc, dgs and dgo, and the sizing has not been run
+again.
+
 Open items
 ----------
 
 The quiescent current spreads with the mismatch of mn2 and mnl, because the small gate of mn2
 sets the current of mnl through their ratio of 1 to 14. The row iq_mismatch holds it, and the
-sized design meets it with little to spare (section "Sizing"). Every instance of the netlist
-draws its own mismatch, so the first extracted run, which holds every finger as an instance, is
-a new draw for iq_mismatch and offset alike, and one added device moved the sized design's
-offset past its limit (finding L1 in "Design review"). Both rows stay open until they are met
-after extraction.
+extracted amplifier meets it with 38.02 uA against 40 uA (section "Top cell"). Every instance of
+the netlist draws its own mismatch, so the extracted netlist, which holds every finger as an
+instance, is a new draw for iq_mismatch and offset alike, and one added device moved the sized
+design's offset past its limit (finding L1 in "Design review").
 
-The fold window is narrow at 125 C. The sized design keeps 0.1 mV above the saturation voltage
-at worst, the listed miss hulq:miss:saturation_margin (section "Sizing"). On the first cut, with
+The fold window is narrow at 125 C. The design keeps mc2 0.8 mV inside the triode region at ff
+transistors with wcs passives, 125 C, 3.6 V and the bias high, the listed miss
+hulq:miss:saturation_margin (section "Damping after extraction"). On the first cut, with
 the resistor corner that the specification pairs with each device corner, the least margins
 were 60 mV for mc2 (fs, 3.6 V, bias high) and 9 mV for md (ff, 3.0 V, bias low). With every
 resistor corner against every device corner they fell to 2 mV for mc2 (ff with the wcs
@@ -1705,7 +1850,8 @@ resistor) and 4 mV for md (ss with the bcs resistor), and the 1 nF margin stayed
 more (runs/clqc_loop, headroom.txt). The first cut's damping mirror devices mpg and mpg2 sat up
 to 57 mV inside the triode region at 125 C, both at the same drain voltage, so their ratio held.
 
-The stretch rows psrr_1k and noise_1k are missed on the schematic, by 3.84 dB at ff, 125 C,
-3.6 V and by a factor of 2.83 at ss, 125 C (sections "Supply rejection" and "Noise"; findings
-B3 and B5 in "Design review", section "Review of the cascode bias and the margin measure").
-The area row waits for the layout of the whole amplifier.
+The stretch rows psrr_1k and noise_1k are missed on the schematic of the sizing run's design,
+by 3.84 dB at ff, 125 C, 3.6 V and by a factor of 2.83 at ss, 125 C (sections "Supply
+rejection" and "Noise"; findings B3 and B5 in "Design review", section "Review of the cascode
+bias and the margin measure"), and after extraction (section "Top cell"), where the stretch rows
+gain_margin_10p and area are missed as well.

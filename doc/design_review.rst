@@ -609,7 +609,8 @@ The top cell of ``python -m hulq layout`` (hulq/layout/top.py, the tables [clqc_
 allowance, with the extracted node capacitances and the tests of tests/test_top.py, on the first
 layout to pass DRC and LVS. The reviewer read the code, the settings and the run outputs, and ran
 no DRC, LVS, extraction or simulation. T4 to T6 and T8 are answered by guards in the generator.
-The others stand as listed.
+The others stand as listed. T10 was found later, by large closed-loop steps on the extracted
+amplifier.
 
 .. list-table::
    :header-rows: 1
@@ -702,4 +703,9 @@ The others stand as listed.
      - low
      - None. A per-area figure in a later LEF would be over-trusted.
      - None.
-
+   * - T10
+     - Sizing run's design extracted, 10 pF, tt, 27 C, 3.3 V: a 0.2 V step rang for good
+       (runs/clqc_damping, variants.txt).
+     - high
+     - Damping 2.0 uA, mpgc and mpoc three fingers, mg2 three.
+     - settled_large, settled_mismatch; test_lasting_ring.

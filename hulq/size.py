@@ -198,6 +198,7 @@ class Settings:
     floor: float
     margin: float
     signoff: Path
+    unscored: tuple = ()
 
 
 def _number(path, table, key, rule):
@@ -275,6 +276,7 @@ def settings(spec_path):
         raise SizingError(f"{spec_path}: size.targets.saturation_margin is missing or negative")
     margin = chosen.pop("saturation_margin")
     rows = binding_rows(signoff, chosen, sample_ratios, floor, data.get("gmid", {}).get("temperatures"), margin)
+    unscored = tuple(f"{name} ({reason})" for name, reason in unscored_rows(signoff))
     unknown = sorted(set(chosen) - {row.name for row in rows})
     if unknown:
         raise SizingError(f"{spec_path}: size.targets names no binding row {', '.join(unknown)}")
@@ -283,33 +285,63 @@ def settings(spec_path):
         raise SizingError(f"{spec_path}: size.sample_ratio names no sampled row {', '.join(unknown)}")
     return Settings(seed=seed, rounds=rounds, trials=trials, workers=workers, per_decade=per_decade,
                     wiring=allowance, ratios=sample_ratios, rows=rows, floor=floor, margin=margin,
-                    signoff=signoff)
+                    signoff=signoff, unscored=unscored)
 
 
 def _list(value):
     return tuple(value) if isinstance(value, list) else (value,)
 
 
-def binding_rows(config_path, targets, ratios, floor, temperatures, margin):
-    """the binding rows of the sign-off configuration and the limits file it includes, each with
-    its design target and the conditions the model scores it at"""
+# the size of a step, its centring and the step run alone are the bench's; the model scores the
+# closed loop's damping whatever the step
+STEP = ("step", "centre", "sweep")
+
+
+def _unscored(row):
+    """why the model cannot score a binding row, or None"""
+    if row.get("samples") and not row.get("figure", "").startswith("dc."):
+        return f"{row['figure']} on mismatch samples, which the model draws for dc figures only"
+    return None
+
+
+def _rows(config_path):
     config = _toml(config_path)
     included = config.get("include")
     if not isinstance(included, str):
         raise SizingError(f"{config_path}: includes no limits file")
     limits = _toml(ROOT / included)
+    return included, limits, [row for row in limits.get("spec", []) + config.get("spec", [])
+                              if not row.get("stretch") and "." in row.get("figure", "")]
+
+
+def unscored_rows(config_path):
+    """the binding rows that the model leaves to the sign-off, and those whose step it cannot
+    see, each with the reason"""
+    _, _, rows = _rows(config_path)
+    found = [(row["name"], _unscored(row)) for row in rows if _unscored(row)]
+    found += [(row["name"], "scored by the closed loop's damping alone, the model sees no step")
+              for row in rows if not _unscored(row) and row["figure"] == "loop.settled"
+              and set(row.get("at", {})) & set(STEP)]
+    return found
+
+
+def binding_rows(config_path, targets, ratios, floor, temperatures, margin):
+    """the binding rows of the sign-off configuration and the limits file it includes, each with
+    its design target and the conditions the model scores it at"""
+    included, limits, binding = _rows(config_path)
     corners = {corner["name"]: corner for corner in limits.get("corner", [])}
     if "tt" not in corners:
         raise SizingError(f"{included}: no tt corner")
     every = tuple(corners) + tuple(CROSSED)
     rows = []
-    for row in limits.get("spec", []) + config.get("spec", []):
-        if row.get("stretch") or "." not in row.get("figure", ""):
+    for row in binding:
+        if _unscored(row):
             continue
         name = row["name"]
         if name not in targets and row.get("figure") != "loop.settled":
             raise SizingError(f"the binding row {name} has no design target in [size.targets]")
-        at = row.get("at", {})
+        at = {key: value for key, value in row.get("at", {}).items()
+              if not (row["figure"] == "loop.settled" and key in STEP)}
         unknown = sorted(set(at) - {"temp", "vdd", "ibias_tol", "cload"})
         if unknown:
             raise SizingError(f"row {name}: the model cannot score the condition {', '.join(unknown)}")
@@ -318,10 +350,14 @@ def binding_rows(config_path, targets, ratios, floor, temperatures, margin):
             raise SizingError(f"row {name}: the model scores only the 3sigma statistic of samples")
         if sampled and name not in ratios:
             raise SizingError(f"row {name}: no [size.sample_ratio] for its samples")
+        named = tuple(row.get("corners", ()))
+        unknown = sorted(set(named) - set(every))
+        if unknown:
+            raise SizingError(f"row {name}: no corner {', '.join(unknown)}")
         temps = _list(at.get("temp", temperatures))
         conditions = tuple(
             (corner, float(temp), float(vdd), float(tolerance))
-            for corner in (("tt",) if sampled else every)
+            for corner in (named or (("tt",) if sampled else every))
             for temp in temps for vdd in _list(at["vdd"]) for tolerance in _list(at.get("ibias_tol", 0.0)))
         loads = _list(at["cload"]) if "cload" in at else ()
         unknown = sorted(set(loads) - set(model.LOADS))
@@ -913,8 +949,8 @@ def run(spec_path, design_path, tables_folder, folder, log=print, chosen=None):
     search = start(spec_path, design_path, tables_folder, log, chosen)
     chosen = search.settings
     report = [f"sizing of {design_path} against {chosen.signoff.relative_to(ROOT)}: seed {chosen.seed}, "
-              f"{chosen.rounds} rounds of {chosen.trials} trials, {len(search.evaluator.keys)} conditions",
-              ""]
+              f"{chosen.rounds} rounds of {chosen.trials} trials, {len(search.evaluator.keys)} conditions"]
+    report += [f"not scored in full: {row}" for row in chosen.unscored] + [""]
     passed = []
     stopped = []
     try:

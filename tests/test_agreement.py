@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 SPEC = ROOT / "specs" / "clqc.toml"
 POINTS = [(condition, load) for condition in model.AGREEMENT for load in agreement.LOADS]
+SIZED = ROOT / "runs" / "clqc_size" / "sized.json"
 
 
 @pytest.fixture(scope="module")
@@ -39,19 +40,26 @@ def test_agreement(results, condition, load):
     assert agreement.compare(result) == []
 
 
-# the closed-loop peak is not a bar of the agreement table, but the sizing rejects a trial by it.
-# on the sized design the model reads the 1 nF peak, some 30 dB under 0 dB at the start of the
-# band above five times the crossing, 1.0 to 1.6 dB under the bench (hulq:miss:model_cl_peak_1n)
-CLOSED_POINTS = [pytest.param(condition, load, id=f"{condition.corner}-{load}", marks=pytest.mark.xfail(
-    strict=True, reason="the sized design's 1 nF closed-loop peak near -30 dB: the model reads -31.1, -29.3 "
-                        "and -32.7 dB against the bench's -29.6, -28.3 and -31.1 dB at tt, ss and ff"))
-                 if load == "1n" else pytest.param(condition, load, id=f"{condition.corner}-{load}")
-                 for condition, load in POINTS]
-
-
-@pytest.mark.parametrize("condition, load", CLOSED_POINTS)
+# the closed-loop peak is not a bar of the agreement table, but the sizing rejects a trial by it
+@pytest.mark.parametrize("condition, load", POINTS, ids=[f"{condition.corner}-{load}" for condition, load in POINTS])
 def test_closed_loop_peak(results, condition, load):
     assert agreement.compare_closed(results[condition, load]) == []
+
+
+# on the design of the sizing run the model reads the 1 nF peak, some 30 dB under 0 dB at the start
+# of the band above five times the crossing, 1.0 to 1.6 dB under the bench
+# (hulq:miss:model_cl_peak_1n)
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the sizing run's 1 nF closed-loop peak near -30 dB: the model reads -31.1, "
+                                       "-29.3 and -32.7 dB against the bench's -29.6, -28.3 and -31.1 dB at tt, ss "
+                                       "and ff")
+@pytest.mark.parametrize("condition", model.AGREEMENT, ids=[condition.corner for condition in model.AGREEMENT])
+def test_closed_loop_peak_of_the_sized_design(tmp_path, solved_tables, condition):
+    chosen = design.load(SIZED)
+    cell = tmp_path / "clqc.spice"
+    design.write(chosen, cell)
+    item, = model.predict(chosen, solved_tables, condition, ["1n"], model.damping_floor(SPEC))
+    measured = agreement.measure(condition, "1n", tmp_path / "bench", cells={"clqc": cell})
+    assert agreement.compare_closed(agreement.Result(condition, "1n", item.figures, measured)) == []
 
 
 # variants of the first cut at tt, 27 C, 3.3 V, 10 pF
@@ -74,7 +82,7 @@ def test_low_damping_is_rejected(tmp_path, solved_tables):
         or result.predicted.cl_peak_db > 0
 
 
-@pytest.mark.xfail(strict=True, reason="hulq:miss:model_high_pair, the model's loop-gain peak near "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="hulq:miss:model_high_pair, the model's loop-gain peak near "
                    "30 MHz lies about 1.5 dB under the bench's, and in these variants it is the "
                    "largest peak above the crossing")
 @pytest.mark.parametrize("case", ["design_damping_1ua.json", "design_cm2_18um.json"])

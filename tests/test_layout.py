@@ -12,6 +12,7 @@ from hulq.layout import arrange, build, row
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "clqc.json"
+SIZED = ROOT / "runs" / "clqc_size" / "sized.json"
 SPEC = ROOT / "specs" / "cells.toml"
 CASES = ROOT / "tests" / "cases"
 
@@ -31,6 +32,12 @@ def settings():
 @pytest.fixture(scope="module")
 def made(sized, settings):
     return build.plans(sized, settings)
+
+
+@pytest.fixture(scope="module")
+def made_sized(settings):
+    """the rows of the sizing run's design, whose damping rows have odd finger counts"""
+    return build.plans(design.load(SIZED), settings)
 
 
 def offsets(made, groups):
@@ -53,7 +60,7 @@ def plan_of(made, name):
 
 # the row order, against hand calculations from the finger and line pitch
 
-def test_centroid_offsets_by_hand(made, settings):
+def test_centroid_offsets_by_hand(made, made_sized, settings):
     found = offsets(made, settings.groups)
 
     # one against one, side by side: one finger pitch of the 3 um pmos
@@ -64,10 +71,14 @@ def test_centroid_offsets_by_hand(made, settings):
     assert found[("mn2", "mnl")]["offset_um"] == pytest.approx(0, abs=1e-4)
     assert plan_of(made, "clqc_n0p7x2_1").spec.lines == 1
 
-    # three against three, md mr md over mr md mr: a third of the line distance, with the nets
-    # vss, b, ibias, v2 on each line
-    assert found[("md", "mr")]["offset_x_um"] == pytest.approx(0, abs=1e-4)
-    assert found[("md", "mr")]["offset_um"] == pytest.approx(line_distance(4.0, 4, 4) / 3, abs=1e-4)
+    # four against four, mr md mr md over md mr md mr: centred in both directions
+    assert found[("md", "mr")]["offset_um"] == pytest.approx(0, abs=1e-4)
+
+    # three against three in the sized design, md mr md over mr md mr: a third of the line
+    # distance, with the nets vss, b, ibias, v2 on each line
+    found_sized = offsets(made_sized, settings.groups)
+    assert found_sized[("md", "mr")]["offset_x_um"] == pytest.approx(0, abs=1e-4)
+    assert found_sized[("md", "mr")]["offset_um"] == pytest.approx(line_distance(4.0, 4, 4) / 3, abs=1e-4)
 
     # eleven against eleven, six columns in one cell and five in the next: only the five-column
     # block is uneven, by one finger on each line, so 1/11 of its line distance; both of its
@@ -85,9 +96,11 @@ def test_both_orders_give_the_same_offset(sized, settings, group):
     assert ahead["offset_um"] == pytest.approx(behind["offset_um"], abs=1e-4)
 
 
-def test_plan_orders(made):
+def test_plan_orders(made, made_sized):
     assert plan_of(made, "clqc_n0p7x2_1").spec.slots[(0, 7)] == "mn2"
     lines = [row.order(plan_of(made, "clqc_n8x4_3"), line) for line in range(2)]
+    assert lines == ["d mr md mr md d", "d md mr md mr d"]
+    lines = [row.order(plan_of(made_sized, "clqc_n8x4_3"), line) for line in range(2)]
     assert lines == ["d mr md mr d", "d md mr md d"]
     assert row.order(plan_of(made, "clqc_p3x9_1"), 0) == "d mp1a mp1b d"
 
@@ -200,7 +213,7 @@ def test_group_with_a_missing_device(sized, settings):
 
 def test_unequal_group_is_refused(sized, settings):
     odd = dataclasses.replace(settings, groups=[["ms1", "md"]], east=[])
-    with pytest.raises(arrange.ArrangeError, match="11 and 3 fingers"):
+    with pytest.raises(arrange.ArrangeError, match="11 and 4 fingers"):
         build.plans(sized, odd)
 
 

@@ -280,7 +280,7 @@ QUARTER = WINDOW / 4
 
 
 def test_step_window_is_the_one_worked_below():
-    assert ".param step=10m tick=2n span=4000 step_at={100*tick}" in BENCH.read_text()
+    assert ".param step=10m centre=0 sweep=1 tick=2n span=4000 step_at={100*tick}" in BENCH.read_text()
 
     # 20 time constants of the least crossing that the 1 nf rows allow
     assert WINDOW >= 20 / (2 * np.pi * 0.4e6)
@@ -434,6 +434,51 @@ def test_slow_tail(tmp_path, end_pct, settled):
     if not settled:
         assert figures["pm_deg"] < 40 and figures["gain_margin_db"] < 6
 
+
+
+@pytest.mark.parametrize("late_pct, settled", [(1.05, 0), (0.95, 1)], ids=["past", "inside"])
+def test_lasting_ring(tmp_path, late_pct, settled):
+    # an undamped pair keeps its amplitude, so only the last quarter's peak tells it from a settled step
+    parameters, _ = ringing(1, late_pct)
+    figures = run("loop_ringing.spice", tmp_path, ["settled", "step_late_pct", "step_growth"], **parameters)
+    assert figures["step_growth"] == pytest.approx(1, rel=0.02)
+    assert figures["step_late_pct"] == pytest.approx(late_pct, rel=0.02)
+    assert figures["settled"] == settled
+
+
+
+def test_ring_on_a_slow_tail(tmp_path):
+    # a lasting ring of about 0.4 % on a one-pole tail that ends at 0.5 %: the deviation never
+    # crosses zero and ends within 1 % whatever the ring's phase, but the last quarter still
+    # swings about its own mean
+    dc_gain = 1e6
+    gbw_hz = -np.log(0.5 / 100) / WINDOW / (2 * np.pi * (1 + 1 / dc_gain))
+    parameters, _ = ringing(1, 0.4, gbw_hz=gbw_hz)
+    figures = run("loop_ringing.spice", tmp_path, ["settled", "step_end_pct", "step_late_pct"],
+                  dc_gain=dc_gain, **parameters)
+    assert figures["step_end_pct"] < 1
+    assert figures["step_late_pct"] > 1
+    assert figures["settled"] == 0
+
+    # the same tail alone settles
+    figures = run("loop_ringing.spice", tmp_path / "alone", ["settled"], dc_gain=dc_gain, gbw_hz=gbw_hz)
+    assert figures["settled"] == 1
+
+# steps of either sign, from vdd/2 or centred on it, on a loop whose output clips 0.6 V either side
+# of vdd/2: a 1 V step from vdd/2 stops 0.4 V short, and a centred one settles
+
+@pytest.mark.parametrize("step, centre, settled", [(1, 1, 1), (-1, 1, 1), (1, 0, 0), (-1, 0, 0)],
+                         ids=["rising_centred", "falling_centred", "rising_from_middle", "falling_from_middle"])
+def test_step_sign_and_centre(tmp_path, step, centre, settled):
+    figures = run("loop_window.spice", tmp_path, ["settled", "step_end_pct"], step=step, centre=centre, sweep=0)
+    assert figures["settled"] == settled
+    assert figures["step_end_pct"] == pytest.approx(0 if settled else 40, abs=0.01)
+
+
+def test_step_alone(tmp_path):
+    figures = run("loop_ringing.spice", tmp_path, ["settled", "step_end_pct"], sweep=0)
+    assert figures["settled"] == 1
+    assert not {"gain_db", "gbw_mhz", "pm_deg", "gain_margin_db", "cl_peak_db"} & set(figures)
 
 # closed-loop peak: above five times the first crossing the closed loop of loop_ringing.spice is
 # the pair's ring_gain / (2 ring_damping) at its centre, over the one pole's 1 / |1 + j f / gbw|

@@ -317,6 +317,67 @@ def test_a_bad_setting_is_refused_before_any_worker_starts(tmp_path, edit, messa
         size.settings(path)
 
 
+
+# rows with a step of their own, and loop rows on mismatch samples
+
+def test_a_large_step_row_is_scored_as_settled(chosen):
+    settled, large = row(chosen, "settled"), row(chosen, "settled_large")
+    assert large.figure == settled.figure and large.target == settled.target
+    assert large.loads == ("10p",)
+    assert set(large.conditions) == set(settled.conditions)
+    for name in ("settled_large", "settled_large_100p", "settled_large_1n"):
+        assert f"{name} (scored by the closed loop's damping alone, the model sees no step)" in chosen.unscored
+
+
+def test_a_row_keeps_to_its_corners(chosen):
+    heavy = row(chosen, "settled_large_1n")
+    assert heavy.loads == ("1n",)
+    assert sorted(heavy.conditions) == [("ff", -40.0, vdd, tolerance) for vdd in (3.0, 3.6) for tolerance in (-0.15, 0.15)]
+
+
+def test_a_loop_row_on_samples_is_left_to_the_sign_off(chosen):
+    assert "settled_mismatch" not in {item.name for item in chosen.rows}
+    left = [name for name, reason in size.unscored_rows(ROOT / "signoff" / "clqc.toml") if "samples" in reason]
+    assert left == ["settled_mismatch"]
+    assert any(line.startswith("settled_mismatch (loop.gain_margin_db on mismatch samples") for line in chosen.unscored)
+    # the dc rows on samples are still scored
+    assert row(chosen, "offset").sigma and row(chosen, "iq_mismatch").sigma
+
+
+def write_config(tmp_path, extra, target):
+    """the sign-off configuration with one more row, and the sizing settings that name it with its
+    design target"""
+    config = tmp_path / "clqc.toml"
+    text = (ROOT / "signoff" / "clqc.toml").read_text()
+    text = text.replace('include = "signoff/clqc.limits.toml"', f'include = "{ROOT / "signoff" / "clqc.limits.toml"}"')
+    config.write_text(text + extra)
+    spec = tmp_path / "spec.toml"
+    text = SPEC.read_text().replace('signoff = "signoff/clqc.toml"', f'signoff = "{config}"')
+    spec.write_text(text.replace("[size.targets]\n", f"[size.targets]\n{target}\n", 1))
+    return spec
+
+
+def test_a_step_on_another_figure_cannot_be_scored(tmp_path):
+    spec = write_config(tmp_path, '\n[[spec]]\nname = "pm_step"\ncell = "clqc"\nfigure = "loop.pm_deg"\nmin = 40\n'
+                                  'at = {vdd = 3.3, cload = "10p", step = "0.2"}\n', "pm_step = 45")
+    with pytest.raises(size.SizingError, match="pm_step: the model cannot score the condition step"):
+        size.settings(spec)
+
+
+def test_a_sampled_dc_row_still_needs_its_statistic(tmp_path):
+    # a sampled dc row is scored, so it needs its statistic
+    spec = write_config(tmp_path, '\n[[spec]]\nname = "iq_every"\ncell = "clqc"\nfigure = "dc.iq_ua"\nmax = 40\n'
+                                  'samples = 40\nat = {vdd = 3.3}\n', "iq_every = 36")
+    with pytest.raises(size.SizingError, match="iq_every: the model scores only the 3sigma statistic"):
+        size.settings(spec)
+
+
+def test_a_row_on_an_unknown_corner_is_refused(tmp_path):
+    spec = write_config(tmp_path, '\n[[spec]]\nname = "pm_unknown_corner"\ncell = "clqc"\nfigure = "loop.pm_deg"\nmin = 40\n'
+                                  'corners = ["xx"]\nreason = "none"\nat = {vdd = 3.3, cload = "10p"}\n', "pm_unknown_corner = 45")
+    with pytest.raises(size.SizingError, match="pm_unknown_corner: no corner xx"):
+        size.settings(spec)
+
 # the current buffers spread
 
 def test_a_spread_that_misses_takes_the_trial_out(chosen):

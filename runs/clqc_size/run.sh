@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # the sizing of the amplifier from the first cut: the sample ratios that the sizing settings
-# quote, then the sizing run itself, whose design and cells file are the committed ones
+# quote, then the sizing run itself, which writes sized.json and the committed cells file
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
@@ -45,7 +45,7 @@ for row, condition, index in (("iq_mismatch", bias.Condition("tt", -40, 3.0, 0.1
 PY
 
 .venv/bin/python -m hulq size specs/clqc.toml --design runs/clqc_size/first_cut.json --folder build/clqc_size \
-    --write-design designs/clqc.json --write-cells specs/cells.toml --workers 7
+    --write-design runs/clqc_size/sized.json --write-cells specs/cells.toml --workers 7
 cp build/clqc_size/report.txt "$here/report.txt"
 
 # what the sizing changed from the first cut
@@ -54,7 +54,7 @@ import json, sys
 from pathlib import Path
 here = Path(sys.argv[1])
 first = json.loads((here / "first_cut.json").read_text())
-sized = json.loads(Path("designs/clqc.json").read_text())
+sized = json.loads((here / "sized.json").read_text())
 lines = ["part first_cut sized"]
 for group in ("currents_ua", "devices", "resistors", "capacitors"):
     for name, value in sized[group].items():
@@ -69,8 +69,11 @@ for key in ("width", "length"):
 (here / "changes.txt").write_text("the sized design against the first cut (devices as W/L/fingers in um), made by run.sh\n\n"
                                   + "\n".join(lines) + "\n")
 PY
-.venv/bin/python -m hulq netlist designs/clqc.json --output cells/clqc.spice
+.venv/bin/python -m hulq netlist runs/clqc_size/sized.json --output cells/clqc.spice
 
 # the rows of the sized design, measured by the sign-off on the schematic
 signoff run signoff/clqc.toml --only spec
 cp build/signoff/clqc/spec/table.md "$here/table.md"
+
+# the committed netlist is that of the mended design of designs/clqc.json
+.venv/bin/python -m hulq netlist designs/clqc.json --output cells/clqc.spice

@@ -96,9 +96,10 @@ doc/clqc.rst describes all three.
 of specs/clqc.toml, scoring every trial with the model at every corner, temperature, supply,
 bias tolerance and load of the binding rows, and checking the best trial of each round in
 ngspice. It writes a design only where every target is met, and prints and writes its report
-under build/size/. designs/clqc.json is the result of the run in runs/clqc_size, and its
-sizing record names the seed, the trials and the ngspice runs. CI builds from the committed
-design and never sizes.
+under build/size/. The run in runs/clqc_size wrote runs/clqc_size/sized.json, whose sizing record
+names the seed, the trials and the ngspice runs. designs/clqc.json is that design with its
+damping branch mended after extraction (runs/clqc_damping), so it carries no sizing record. CI
+builds from the committed design and never sizes.
 
 ## Repository
 
@@ -106,7 +107,7 @@ design and never sizes.
 |---|---|
 | hulq/ | the Python package |
 | specs/ | design specification files: cells.toml for the central cells, clqc.toml for the tables and the bias solve |
-| designs/ | design files. clqc.json holds the sized design of runs/clqc_size, whose first cut is runs/clqc_size/first_cut.json |
+| designs/ | design files. clqc.json holds the design that is signed off, the sized design of runs/clqc_size (sized.json, from first_cut.json) with its damping branch mended after extraction |
 | cells/ | generated netlists |
 | benches/ | ngspice decks, and the templates of the table sweeps |
 | signoff/ | sign-off configuration, locked limits and the pending list |

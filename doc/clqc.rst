@@ -16,7 +16,9 @@ Topology
 
 The first stage is the PMOS pair clqc_pair, fed by the tail mt and folded into the NMOS
 cascodes mc1 and mc2 above the sinks ms1 and ms2. The pair sits in its own n-well with source
-and bulk tied, so the input common mode reaches ground. The PMOS mirror mp1a, mp1b turns the
+and bulk tied, so the input common mode reaches ground. The output follows the input from ground
+up to VDD/2 + 0.5 V, the top of the slew row's step. Short of vdd it stops following, and the
+supply current then rises far above the iq row. The PMOS mirror mp1a, mp1b turns the
 folded currents into the single-ended output v2. The inp device drains into the output-side
 fold node f2, so v2 falls when inp rises.
 
@@ -76,7 +78,7 @@ Ports
      - ground and substrate
    * - inp
      - input
-     - non-inverting input
+     - non-inverting input, from ground to VDD/2 + 0.5 V
    * - inn
      - input
      - inverting input
